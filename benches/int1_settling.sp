@@ -1,0 +1,91 @@
+* int1_settling.sp    integrator 1 settling on the worst phase-2 step
+* ----------------------------------------------------------------------------
+
+.include circuit/integrator1.spice
+.include circuit/integrator2.spice
+
+* -3 dBFS trough (u = -0.707) with v = +1, the largest step of x1
+.param vin_diff = -0.5657
+.param vin_cm   = 0.4
+.param tclk     = 78.125n
+.param trst     = {12 * tclk + 2n}
+.param tstop    = {trst + 2.5 * tclk}
+.csparam half   = {vdd / 2}
+.csparam trst_s = {trst}
+
+* ============================================================================
+* Bench sources
+* ============================================================================
+
+Vsupply vdd 0 {vdd}
+
+Vrefp_src vrefp_src 0 0.8
+Rrefp     vrefp_src vrefp 20
+Crefp     vrefp 0 10n
+Vrefn_src vrefn_src 0 0
+Rrefn     vrefn_src vrefn 20
+Crefn     vrefn 0 10n
+
+Vinp_src vinp_src 0 {vin_cm + vin_diff / 2}
+Rinp     vinp_src vinp 100
+Vinn_src vinn_src 0 {vin_cm - vin_diff / 2}
+Rinn     vinn_src vinn 100
+
+Vclk_src clk_src 0 pulse(0 {vdd} {tclk / 4} 100p 100p {tclk / 2 - 100p} {tclk})
+Rclk     clk_src clk 50
+Vmode    mode_drive 0 {vdd}
+Rmode    mode_drive mode 200
+Vpd      pd_drive 0 0
+Rpd      pd_drive pd 200
+Vrst     rst_drive 0 pwl(0 {vdd} {trst} {vdd} {trst + 200p} 0)
+Rrst     rst_drive rst 200
+
+* decision held at v = +1
+Vdout    dout_drive 0 {vdd}
+Rdout    dout_drive dout 200
+
+* ============================================================================
+* Integrator 1 with its real phases, loaded by integrator 2
+* ============================================================================
+
+Xbias  vdd 0 pd ibias1 ibias2 vcmi vocm bias
+Xclock vdd 0 clk mode pd rst dout phi1 phi1b phi1e phi2 phi2b phi2e
++ selp selpb seln selnb dclk rstb clockgen
+Xint1  vdd 0 vinp vinn x1p x1n vrefp vrefn vcmi vocm ibias1
++ phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator1
+Xint2  vdd 0 x1p x1n x2p x2n vrefp vrefn vcmi vocm ibias2
++ phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator2
+Cdclk  dclk 0 10f
+
+.tran 0.05n {tstop}
+
+.control
+save v(x1p) v(x1n) v(phi2e) v(phi2)
+run
+
+* first integration phase after reset
+meas tran t_start when v(phi2e)=$&half rise=1 td=$&trst_s
+meas tran t_end   when v(phi2e)=$&half fall=1 td=$&trst_s
+let t_final = t_end - 0.1n
+let x1 = v(x1p) - v(x1n)
+meas tran x1_begin find x1 at=$&t_start
+meas tran x1_final find x1 at=$&t_final
+let step   = x1_final - x1_begin
+let tol    = abs(step) * 1e-3
+let tol_sl = abs(step) * 5e-2
+let before = time lt t_end
+let err    = abs(x1 - x1_final) * before
+
+meas tran t_slewed  when err=$&tol_sl cross=1 td=$&t_start
+meas tran t_settled when err=$&tol cross=LAST
+let slew   = (t_slewed - t_start) * 1e9
+let settle = (t_settled - t_start) * 1e9
+let step_mv = step * 1e3
+let phase_ns = (t_end - t_start) * 1e9
+echo "step_mv = $&step_mv"
+echo "phase2_ns = $&phase_ns"
+echo "slew_ns = $&slew"
+echo "settle_ns = $&settle"
+.endc
+
+.end

@@ -1,0 +1,41 @@
+* modulator_dc_precise.sp    whole modulator, precise mode, DC at 0.25 of full scale
+* ----------------------------------------------------------------------------
+
+.include circuit/isoclocksigma.spice
+
+* 0.25 of full scale is 0.2 V differential
+.param vin_diff   = 0.2
+.param vin_cm     = 0.4
+.param tclk       = 78.125n
+.param mode_level = 0
+
+* 16 clocks of reset, then 16 discarded and 96 counted outputs at half the clock rate
+.param trst  = {16 * tclk + 2n}
+.param tstop = {trst + 228 * tclk}
+.csparam trst_s  = {trst}
+.csparam tstop_s = {tstop}
+
+.include benches/modulator_pins.inc
+
+* control pins from a logic driver, with real edges
+Vmode mode_drive 0 {mode_level}
+Vpd   pd_drive 0 0
+Vrst  rst_drive 0 pwl(0 {vdd} {trst} {vdd} {trst + 200p} 0)
+
+.tran 0.5n {tstop}
+
+.control
+save v(dclk) v(dout) v(rst) v(vrefp) v(vrefn)
+run
+
+* reference droop under the DAC's charge
+meas tran vref_avg avg v(vrefp, vrefn) from=$&trst_s to=$&tstop_s
+let droop = (0.8 - vref_avg) * 1e6
+echo "vref_droop_uv = $&droop"
+
+set wr_singlescale
+set wr_vecnames
+wrdata dout.txt v(dclk) v(dout) v(rst)
+.endc
+
+.end

@@ -1,0 +1,38 @@
+* power.sp    supply power in fast mode after wake-up
+* ----------------------------------------------------------------------------
+
+.include circuit/isoclocksigma.spice
+
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/isoclocksigma_seq.vvp"]
+
+* 0.25 of full scale, averaged over 32 outputs after ready
+.param vin_diff = 0.2
+.param vin_cm   = 0.4
+.param tclk     = 78.125n
+.param tenable  = {3 * tclk + 10n}
+.param tstart   = {tenable + 40 * tclk}
+.param tstop    = {tstart + 32 * tclk}
+.csparam tstart_s = {tstart}
+.csparam tstop_s  = {tstop}
+
+.include benches/modulator_pins.inc
+.include benches/sequencer.inc
+
+Vrst_n        rst_n_src 0 pwl(0 0 {tclk} 0 {tclk + 200p} {vdd})
+Venable       enable_src 0 pwl(0 0 {tenable} 0 {tenable + 200p} {vdd})
+Vmode_request mode_request_src 0 {vdd}
+
+.tran 0.5n {tstop}
+
+.control
+save i(Vsupply) v(vdd)
+run
+meas tran i_supply avg i(Vsupply) from=$&tstart_s to=$&tstop_s
+meas tran v_supply avg v(vdd) from=$&tstart_s to=$&tstop_s
+let mw = -i_supply * v_supply * 1e3
+let ma = -i_supply * 1e3
+echo "fast_mw = $&mw"
+echo "fast_ma = $&ma"
+.endc
+
+.end

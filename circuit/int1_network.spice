@@ -1,0 +1,105 @@
+* ----------------------------------------------------------------------------
+* int1_network.spice    first integrator capacitors and switches
+* ----------------------------------------------------------------------------
+
+.subckt int1_network vdd vss botp botn sump sumn outp outn vrefp vrefn vcmi
++ phi1e phi2e selp selpb seln selnb rst rstb
+
+* ============================================================================
+* Capacitors, 250 fF unit
+* ============================================================================
+
+* Cs1 positive side, 1 pF
+XCs1p_1  topp botp cap_cmim w=12.9u l=12.9u
+XCs1p_2  topp botp cap_cmim w=12.9u l=12.9u
+XCs1p_3  topp botp cap_cmim w=12.9u l=12.9u
+XCs1p_4  topp botp cap_cmim w=12.9u l=12.9u
+
+* Cs1 negative side, 1 pF
+XCs1n_1  topn botn cap_cmim w=12.9u l=12.9u
+XCs1n_2  topn botn cap_cmim w=12.9u l=12.9u
+XCs1n_3  topn botn cap_cmim w=12.9u l=12.9u
+XCs1n_4  topn botn cap_cmim w=12.9u l=12.9u
+
+* Ci1 bottom plates face the OTA outputs, which drive their substrate parasitic
+* Ci1 positive side, 4 pF
+XCi1p_1  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_2  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_3  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_4  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_5  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_6  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_7  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_8  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_9  sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_10 sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_11 sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_12 sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_13 sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_14 sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_15 sump outp cap_cmim w=12.9u l=12.9u
+XCi1p_16 sump outp cap_cmim w=12.9u l=12.9u
+
+* Ci1 negative side, 4 pF
+XCi1n_1  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_2  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_3  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_4  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_5  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_6  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_7  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_8  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_9  sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_10 sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_11 sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_12 sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_13 sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_14 sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_15 sumn outn cap_cmim w=12.9u l=12.9u
+XCi1n_16 sumn outn cap_cmim w=12.9u l=12.9u
+
+* ============================================================================
+* Top-plate switches at vcmi
+* ============================================================================
+
+Xtop1p topp phi1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 0.8 kohm at ss, 0.8 ns on Cs1
+Xtop1n topn phi1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 0.8 kohm at ss, 0.8 ns on Cs1
+Xtop2p topp phi2e sump vss sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the phase-1 switch
+Xtop2n topn phi2e sumn vss sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the phase-1 switch
+
+* ============================================================================
+* DAC switches, phase 2
+* ============================================================================
+
+Xdacpp botp selpb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 0.8 V at 6.2 kohm.um, 1 ns on Cs1
+Xdacpn botp seln  vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 $ 0 V at 1.5 kohm.um, 0.5 ns on Cs1
+Xdacnp botn selnb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ mirror of Xdacpp
+Xdacnn botn selp  vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 $ mirror of Xdacpn
+
+* ============================================================================
+* Differential reset
+* ============================================================================
+
+Xrstsp sump rst vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2    $ 0.8 kohm on Cs1 plus Ci1
+Xrstsn sumn rst vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2    $ 0.8 kohm on Cs1 plus Ci1
+
+* The output short passes vocm +- 0.31 V, so the long NMOS covers the low half
+* and the PMOS the high half. Both are weakest near 0.6 V at ss and -40 C
+* (about 25 kohm.um together), which sets 20 um for 1.25 kohm on Ci1.
+Xrstop outp rst  outn vss sg13_lv_nmos w=20u l=1u ng=4     $ low Vth half
+Xrstpp outp rstb outn vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ high half
+
+* ============================================================================
+* Estimated wire loads
+* ============================================================================
+
+Cwire_sump  sump  vss 5f    $ summing node route to the OTA input
+Cwire_sumn  sumn  vss 5f    $ summing node route to the OTA input
+Cwire_outp  outp  vss 5f    $ output route to Ci1 and integrator 2
+Cwire_outn  outn  vss 5f    $ output route to Ci1 and integrator 2
+Cwire_botp  botp  vss 3f    $ bottom-plate route to the bootswitch
+Cwire_botn  botn  vss 3f    $ bottom-plate route to the bootswitch
+Cwire_vrefp vrefp vss 5f    $ reference line across the array
+Cwire_vrefn vrefn vss 5f    $ reference line across the array
+
+.ends int1_network

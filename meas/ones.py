@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# ones.py    ones count of dout at the rising edges of dclk
+# ----------------------------------------------------------------------------
+"""Counts the ones of the bitstream in a window of dclk edges.
+
+The deck writes ``dout.txt`` with ngspice's ``wrdata`` (``wr_singlescale`` and
+``wr_vecnames`` set), holding time, v(dclk), v(dout) and the start signal.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+REQUIRED = ("time", "v(dclk)", "v(dout)")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+def read_waves(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    for name in REQUIRED:
+        if name not in header:
+            raise MeasureError(f"{path}: column {name} missing")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) >= 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+# ============================================================================
+# Edges
+# ============================================================================
+
+def crossings(time, wave, threshold, rising):
+    """Times at which wave crosses threshold in the given direction, interpolated."""
+    above = wave > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    w0, w1 = wave[index], wave[index + 1]
+    return t0 + (threshold - w0) * (t1 - t0) / (w1 - w0)
+
+
+def sample(time, wave, instants):
+    return np.interp(instants, time, wave)
+
+
+# ============================================================================
+# Count
+# ============================================================================
+
+def count_ones(waves, vdd, start, discard, window):
+    threshold = vdd / 2
+    time = waves["time"]
+    if start == "rst":
+        column, rising = "v(rst)", False
+    elif start == "ready":
+        column, rising = "v(ready)", True
+    else:
+        raise MeasureError(f"unknown start signal {start}")
+    if column not in waves:
+        raise MeasureError(f"column {column} missing")
+
+    starts = crossings(time, waves[column], threshold, rising)
+    if len(starts) == 0:
+        raise MeasureError(f"{column} never {'rises' if rising else 'falls'} through {threshold:.3f} V")
+    begin = starts[0]
+
+    edges = crossings(time, waves["v(dclk)"], threshold, rising=True)
+    edges = edges[edges > begin]
+    if len(edges) < discard + window:
+        raise MeasureError(f"{len(edges)} dclk edges after the start, {discard + window} needed")
+    edges = edges[discard:discard + window]
+
+    bits = sample(time, waves["v(dout)"], edges)
+    undecided = np.abs(bits - threshold) < 0.1 * vdd
+    if np.any(undecided):
+        raise MeasureError(f"{int(undecided.sum())} dout samples within 10% of vdd/2")
+    return int(np.sum(bits > threshold)), edges
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ones of dout at dclk")
+    parser.add_argument("--file", default=None, help="waveform file (default: $SIGNOFF_DIR/dout.txt)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--start", choices=("rst", "ready"), default="rst")
+    parser.add_argument("--discard", type=int, default=16)
+    parser.add_argument("--window", type=int, default=96)
+    parser.add_argument("--name", default="ones")
+    args = parser.parse_args(argv)
+
+    path = args.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("ones.py: no --file and no SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "dout.txt")
+    vdd = args.vdd
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            print("ones.py: no --vdd and no usable SIGNOFF_VDD", file=sys.stderr)
+            return 2
+
+    try:
+        waves = read_waves(path)
+        ones, edges = count_ones(waves, vdd, args.start, args.discard, args.window)
+    except MeasureError as error:
+        print(f"ones.py: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.name} = {ones}")
+    print(f"{args.name}_first_edge_us = {edges[0] * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
