@@ -1,0 +1,243 @@
+* ota1_loop.sp    OTA1 loop gain with the integrator 1 network
+* ----------------------------------------------------------------------------
+
+.param tclk   = 78.125n
+.param hold   = 0
+.param vin_cm = 0.4
+.param kboost = 0.86
+.csparam tclk_s = {tclk}
+.csparam vdd_s = {vdd}
+.csparam tstop_s = {12 * tclk}
+.csparam t_end2_s = {10 * tclk + 74.5n}
+.csparam t_end1_s = {11 * tclk + 35n}
+
+* ============================================================================
+* Bench sources
+* ============================================================================
+
+Vsupply vdd 0 {vdd}
+
+Vrefp_src vrefp_src 0 0.8
+Rrefp     vrefp_src vrefp 20
+Crefp     vrefp 0 10n
+Vrefn_src vrefn_src 0 0
+Rrefn     vrefn_src vrefn 20
+Crefn     vrefn 0 10n
+
+* zero differential input at the nominal common mode
+Vinp_src vinp_src 0 {vin_cm}
+Rinp     vinp_src vinp 100
+Vinn_src vinn_src 0 {vin_cm}
+Rinn     vinn_src vinn 100
+
+Vpd pd_src 0 0
+Rpd pd_src pd 200
+
+.include benches/ota_phases.inc
+
+* ============================================================================
+* Integrator 1, loop broken at the OTA outputs
+* ============================================================================
+
+Xbias vdd 0 pd ibias1 ibias2 vcmi vocm bias
+
+Xboot1p vdd 0 vinp bot1p phi1 phi1b pd bootswitch
+Xboot1n vdd 0 vinn bot1n phi1 phi1b pd bootswitch
+Xnet1   vdd 0 bot1p bot1n sum1p sum1n x1p x1n vrefp vrefn vcmi phi1e phi2e
++ selp selpb seln selnb rst rstb int1_network
+Xota1   vdd 0 sum1n sum1p o1p o1n ibias1 vocm phi1 phi1b phi2 phi2b pd ota
+
+* Voltage and current injection at each output (Middlebrook). The 0 V
+* sources close the loop for .op and the transient.
+Vinjp x1p o1p dc 0 ac 0
+Vinjn x1n o1n dc 0 ac 0
+Iinjp 0 x1p dc 0 ac 0
+Iinjn 0 x1n dc 0 ac 0
+
+* ============================================================================
+* Load: integrator 2 sampling network
+* ============================================================================
+
+Xboot2p vdd 0 x1p bot2p phi1 phi1b pd bootswitch
+Xboot2n vdd 0 x1n bot2n phi1 phi1b pd bootswitch
+Xnet2   vdd 0 bot2p bot2n sum2p sum2n x2p x2n vrefp vrefn vcmi vocm phi1 phi2
++ phi1e phi2e selp selpb seln selnb rst rstb int2_network
+
+* OTA2 does not act on x1, so its nodes are held by the bench
+Rx2p x2p vocm 1k
+Rx2n x2n vocm 1k
+
+* ============================================================================
+* Bench-only DC paths of capacitor-only nodes
+* ============================================================================
+* The summing-node paths close the differential loop at DC around vcmi,
+* which the capacitors alone leave open.
+* Poles: summing nodes 10 Mohm on about 5 pF (3 kHz), CMFB node 1 Mohm on
+* about 1 pF (160 kHz), boosted plates 1 Mohm on 0.3 pF (500 kHz), each more
+* than two decades below crossover. The CMFB target is the steady state of
+* the switched-capacitor network, and the boost target is the charge left on
+* the boost capacitor after it shares with the gate.
+
+Bdc_sum1p sum1p_target 0 v = v(vcmi) + (v(x1p) - v(x1n)) / 2
+Bdc_sum1n sum1n_target 0 v = v(vcmi) - (v(x1p) - v(x1n)) / 2
+Rdc_sum1p sum1p_target sum1p 10meg
+Rdc_sum1n sum1n_target sum1n 10meg
+Rdc_sum2p sum2p vcmi 10meg
+Rdc_sum2n sum2n vcmi 10meg
+
+Bdc_cmfb cmfb_target 0 v = v(ibias1) + (v(x1p) + v(x1n)) / 2 - v(vocm)
+Rdc_cmfb cmfb_target xota1.cmfb 1meg
+
+Bdc_b1p b1p_target 0 v = v(xboot1p.boostbot) + kboost * vdd
+Bdc_b1n b1n_target 0 v = v(xboot1n.boostbot) + kboost * vdd
+Bdc_b2p b2p_target 0 v = v(xboot2p.boostbot) + kboost * vdd
+Bdc_b2n b2n_target 0 v = v(xboot2n.boostbot) + kboost * vdd
+Rdc_b1p b1p_target xboot1p.boosttop 1meg
+Rdc_b1n b1n_target xboot1n.boosttop 1meg
+Rdc_b2p b2p_target xboot2p.boosttop 1meg
+Rdc_b2n b2n_target xboot2n.boosttop 1meg
+
+* starting guesses for the phase-1 operating point, which fails without them
+.nodeset v(xboot1p.boosttop)={hold * (vin_cm + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xboot1n.boosttop)={hold * (vin_cm + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xboot2n.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xboot1p.gate)={hold * (vin_cm + kboost * vdd)}
+.nodeset v(xboot1n.gate)={hold * (vin_cm + kboost * vdd)}
+.nodeset v(xboot2p.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xboot2n.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xboot1p.pgate)={hold * vin_cm + (1 - hold) * vdd}
+.nodeset v(xboot1n.pgate)={hold * vin_cm + (1 - hold) * vdd}
+.nodeset v(xboot2p.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xboot2n.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xboot1p.boostbot)={hold * vin_cm} v(xboot1n.boostbot)={hold * vin_cm}
+.nodeset v(xboot2p.boostbot)={hold * vdd / 2} v(xboot2n.boostbot)={hold * vdd / 2}
+.nodeset v(o1p)={vdd / 2} v(o1n)={vdd / 2} v(sum1p)=0.3 v(sum1n)=0.3
+
+.control
+set pi_deg = 57.29577951
+
+* ============================================================================
+* Operating point against the clocked transient
+* ============================================================================
+* The transient starts in phase 1. Phase 2 is sampled just before phi2e
+* falls in cycle 10, phase 1 just before phi1e falls in cycle 11. The boost
+* capacitor is recharged in every phase 2, so the boosted level that the
+* transient reaches sets the target of the bench-only path for .op.
+
+alterparam hold = 1
+alterparam kboost = 0.86
+reset
+save v(o1p) v(o1n) v(sum1p) v(sum1n) v(xboot2p.gate) v(x1p)
+tran 0.1n $&tstop_s
+let out_cm = (v(o1p) + v(o1n)) / 2
+let sum_cm = (v(sum1p) + v(sum1n)) / 2
+let boost  = v(xboot2p.gate) - v(x1p)
+meas tran ota1_out_cm_tr_0 find out_cm at=$&t_end2_s
+meas tran ota1_sum_cm_tr_0 find sum_cm at=$&t_end2_s
+meas tran ota1_out_cm_tr_1 find out_cm at=$&t_end1_s
+meas tran ota1_sum_cm_tr_1 find sum_cm at=$&t_end1_s
+meas tran ota1_boost_tr_1  find boost  at=$&t_end1_s
+foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1
+  let value = ota1_$name
+  set $name = "$&value"
+end
+
+let value = ota1_boost_tr_1 / $&vdd_s
+alterparam kboost = $&value
+
+* ============================================================================
+* Loop gain in both phases
+* ============================================================================
+* Tv from the voltage run, Ti from the current run, and
+* T = (Tv Ti - 1) / (Tv + Ti + 2), differential and common mode.
+
+foreach phase 0 1
+  alterparam hold = $phase
+  reset
+  delete all
+  save v(o1p) v(o1n) v(x1p) v(x1n) v(sum1p) v(sum1n) v(xboot2p.gate) i(vinjp) i(vinjn)
+  op
+  let value = (v(o1p) + v(o1n)) / 2
+  set out_cm_op_$phase = "$&value"
+  let value = (v(sum1p) + v(sum1n)) / 2
+  set sum_cm_op_$phase = "$&value"
+  let value = v(xboot2p.gate) - v(x1p)
+  set boost_op_$phase = "$&value"
+
+  foreach mode 1 -1
+    alter vinjp acmag = 1
+    alter vinjn acmag = $mode
+    alter iinjp acmag = 0
+    alter iinjn acmag = 0
+    ac dec 20 1k 10g
+    let tv = -(v(o1p) + $mode * v(o1n)) / (v(x1p) + $mode * v(x1n))
+    let gain_db = db((v(o1p) - v(o1n)) / (v(sum1n) - v(sum1p)))
+    set vplot = $curplot
+
+    alter vinjp acmag = 0
+    alter vinjn acmag = 0
+    alter iinjp acmag = 1
+    alter iinjn acmag = $mode
+    ac dec 20 1k 10g
+    let ia = i(vinjp) + $mode * i(vinjn)
+    let ti = ia / (2 - ia)
+    let tv = {$vplot}.tv
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_ph = cph(loop) * $pi_deg
+    if $mode < 0
+      meas ac ota1_cross_dm_$phase when loop_db=0 cross=last
+      meas ac ota1_phase_dm_$phase find loop_ph when loop_db=0 cross=last
+      let value = 180 + ota1_phase_dm_$phase
+      set pm_dm_$phase = "$&value"
+      let gain_db = {$vplot}.gain_db
+      meas ac ota1_gain_db_$phase find gain_db at=1k
+      meas ac ota1_gain_1mhz_db_$phase find gain_db at=1meg
+      let value = ota1_gain_db_$phase
+      set gain_$phase = "$&value"
+      let value = 10^(ota1_gain_1mhz_db_$phase / 20)
+      set unity_$phase = "$&value"
+    else
+      meas ac ota1_cross_cm_$phase when loop_db=0 cross=last
+      meas ac ota1_phase_cm_$phase find loop_ph when loop_db=0 cross=last
+      let value = 180 + ota1_phase_cm_$phase
+      set pm_cm_$phase = "$&value"
+    end
+  end
+end
+
+let e_out0 = 1e3 * abs($out_cm_op_0 - $out_cm_tr_0)
+let e_out1 = 1e3 * abs($out_cm_op_1 - $out_cm_tr_1)
+let e_sum0 = 1e3 * abs($sum_cm_op_0 - $sum_cm_tr_0)
+let e_sum1 = 1e3 * abs($sum_cm_op_1 - $sum_cm_tr_1)
+let e_out = e_out0
+if e_out1 > e_out0
+  let e_out = e_out1
+end
+let e_sum = e_sum0
+if e_sum1 > e_sum0
+  let e_sum = e_sum1
+end
+let e_boost = 1e3 * abs($boost_op_1 - $boost_tr_1)
+
+* ============================================================================
+* Figures
+* ============================================================================
+
+let pm_cm = $pm_cm_0
+if $pm_cm_1 < $pm_cm_0
+  let pm_cm = $pm_cm_1
+end
+let gbw = $unity_0
+echo "pm_integration_deg = $pm_dm_0"
+echo "pm_hold_deg = $pm_dm_1"
+echo "pm_cm_deg = $&pm_cm"
+echo "gbw_mhz = $&gbw"
+echo "dc_gain_db = $gain_0"
+echo "op_out_cm_error_mv = $&e_out"
+echo "op_sum_cm_error_mv = $&e_sum"
+echo "op_boost_error_mv = $&e_boost"
+.endc
+
+.end

@@ -1,0 +1,230 @@
+* ota2_loop.sp    OTA2 loop gain with the integrator 2 network
+* ----------------------------------------------------------------------------
+
+.param tclk   = 78.125n
+.param hold   = 0
+.param kboost = 0.86
+.csparam tclk_s = {tclk}
+.csparam vdd_s = {vdd}
+.csparam tstop_s = {12 * tclk}
+.csparam t_end2_s = {10 * tclk + 74.5n}
+.csparam t_end1_s = {11 * tclk + 35n}
+
+* ============================================================================
+* Bench sources
+* ============================================================================
+
+Vsupply vdd 0 {vdd}
+
+Vrefp_src vrefp_src 0 0.8
+Rrefp     vrefp_src vrefp 20
+Crefp     vrefp 0 10n
+Vrefn_src vrefn_src 0 0
+Rrefn     vrefn_src vrefn 20
+Crefn     vrefn 0 10n
+
+* x1 at zero differential, driven through the output resistance of OTA1
+Vx1p_src x1p_src 0 {vdd / 2}
+Rx1p     x1p_src x1p 100
+Vx1n_src x1n_src 0 {vdd / 2}
+Rx1n     x1n_src x1n 100
+
+Vpd pd_src 0 0
+Rpd pd_src pd 200
+
+.include benches/ota_phases.inc
+
+* ============================================================================
+* Integrator 2, loop broken at the OTA outputs
+* ============================================================================
+
+Xbias vdd 0 pd ibias1 ibias2 vcmi vocm bias
+
+Xboot2p vdd 0 x1p bot2p phi1 phi1b pd bootswitch
+Xboot2n vdd 0 x1n bot2n phi1 phi1b pd bootswitch
+Xnet2   vdd 0 bot2p bot2n sum2p sum2n x2p x2n vrefp vrefn vcmi vocm phi1 phi2
++ phi1e phi2e selp selpb seln selnb rst rstb int2_network
+Xota2   vdd 0 sum2n sum2p o2p o2n ibias2 vocm phi1 phi1b phi2 phi2b pd ota
+
+* Voltage and current injection at each output (Middlebrook). The 0 V
+* sources close the loop for .op and the transient.
+Vinjp x2p o2p dc 0 ac 0
+Vinjn x2n o2n dc 0 ac 0
+Iinjp 0 x2p dc 0 ac 0
+Iinjn 0 x2n dc 0 ac 0
+
+* ============================================================================
+* Load: quantizer input
+* ============================================================================
+
+Cquantp x2p 0 20f
+Cquantn x2n 0 20f
+
+* ============================================================================
+* Bench-only DC paths of capacitor-only nodes
+* ============================================================================
+* The summing-node paths close the differential loop at DC, which the
+* capacitors alone leave open.
+* Poles: summing nodes 10 Mohm on about 2 pF (8 kHz), CMFB node 1 Mohm on
+* about 1 pF (160 kHz), boosted plates 1 Mohm on 0.3 pF (500 kHz), each more
+* than two decades below crossover. The CMFB target is the steady state of
+* the switched-capacitor network, and the boost target is the charge left on
+* the boost capacitor after it shares with the gate.
+
+* Cd2 moves from vcmi to the DAC common mode each cycle, which lifts the
+* summing nodes by a third of that step (Cd2 against Cs2 plus Cd2).
+Bdc_sum2p sum2p_target 0 v = v(vcmi) + ((v(vrefp) + v(vrefn)) / 2 - v(vcmi)) / 3 + (v(x2p) - v(x2n)) / 2
+Bdc_sum2n sum2n_target 0 v = v(vcmi) + ((v(vrefp) + v(vrefn)) / 2 - v(vcmi)) / 3 - (v(x2p) - v(x2n)) / 2
+Rdc_sum2p sum2p_target sum2p 10meg
+Rdc_sum2n sum2n_target sum2n 10meg
+
+Bdc_cmfb cmfb_target 0 v = v(ibias2) + (v(x2p) + v(x2n)) / 2 - v(vocm)
+Rdc_cmfb cmfb_target xota2.cmfb 1meg
+
+Bdc_b2p b2p_target 0 v = v(xboot2p.boostbot) + kboost * vdd
+Bdc_b2n b2n_target 0 v = v(xboot2n.boostbot) + kboost * vdd
+Rdc_b2p b2p_target xboot2p.boosttop 1meg
+Rdc_b2n b2n_target xboot2n.boosttop 1meg
+
+* starting guesses for the phase-1 operating point, which fails without them
+.nodeset v(xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xboot2n.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xboot2p.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xboot2n.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xboot2p.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xboot2n.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xboot2p.boostbot)={hold * vdd / 2} v(xboot2n.boostbot)={hold * vdd / 2}
+.nodeset v(o2p)={vdd / 2} v(o2n)={vdd / 2} v(sum2p)=0.3 v(sum2n)=0.3
+
+.control
+set pi_deg = 57.29577951
+
+* ============================================================================
+* Operating point against the clocked transient
+* ============================================================================
+* The transient starts in phase 1. Phase 2 is sampled just before phi2e
+* falls in cycle 10, phase 1 just before phi1e falls in cycle 11. The boost
+* capacitor is recharged in every phase 2, so the boosted level that the
+* transient reaches sets the target of the bench-only path for .op.
+
+alterparam hold = 1
+alterparam kboost = 0.86
+reset
+save v(o2p) v(o2n) v(sum2p) v(sum2n) v(xboot2p.gate) v(x1p)
+tran 0.1n $&tstop_s
+let out_cm = (v(o2p) + v(o2n)) / 2
+let sum_cm = (v(sum2p) + v(sum2n)) / 2
+let boost  = v(xboot2p.gate) - v(x1p)
+meas tran ota2_out_cm_tr_0 find out_cm at=$&t_end2_s
+meas tran ota2_sum_cm_tr_0 find sum_cm at=$&t_end2_s
+meas tran ota2_out_cm_tr_1 find out_cm at=$&t_end1_s
+meas tran ota2_sum_cm_tr_1 find sum_cm at=$&t_end1_s
+meas tran ota2_boost_tr_1  find boost  at=$&t_end1_s
+foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1
+  let value = ota2_$name
+  set $name = "$&value"
+end
+
+let value = ota2_boost_tr_1 / $&vdd_s
+alterparam kboost = $&value
+
+* ============================================================================
+* Loop gain in both phases
+* ============================================================================
+* Tv from the voltage run, Ti from the current run, and
+* T = (Tv Ti - 1) / (Tv + Ti + 2), differential and common mode.
+
+foreach phase 0 1
+  alterparam hold = $phase
+  reset
+  delete all
+  save v(o2p) v(o2n) v(x2p) v(x2n) v(sum2p) v(sum2n) v(x1p) v(xboot2p.gate) i(vinjp) i(vinjn)
+  op
+  let value = (v(o2p) + v(o2n)) / 2
+  set out_cm_op_$phase = "$&value"
+  let value = (v(sum2p) + v(sum2n)) / 2
+  set sum_cm_op_$phase = "$&value"
+  let value = v(xboot2p.gate) - v(x1p)
+  set boost_op_$phase = "$&value"
+
+  foreach mode 1 -1
+    alter vinjp acmag = 1
+    alter vinjn acmag = $mode
+    alter iinjp acmag = 0
+    alter iinjn acmag = 0
+    ac dec 20 1k 10g
+    let tv = -(v(o2p) + $mode * v(o2n)) / (v(x2p) + $mode * v(x2n))
+    let gain_db = db((v(o2p) - v(o2n)) / (v(sum2n) - v(sum2p)))
+    set vplot = $curplot
+
+    alter vinjp acmag = 0
+    alter vinjn acmag = 0
+    alter iinjp acmag = 1
+    alter iinjn acmag = $mode
+    ac dec 20 1k 10g
+    let ia = i(vinjp) + $mode * i(vinjn)
+    let ti = ia / (2 - ia)
+    let tv = {$vplot}.tv
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_ph = cph(loop) * $pi_deg
+    if $mode < 0
+      meas ac ota2_cross_dm_$phase when loop_db=0 cross=last
+      meas ac ota2_phase_dm_$phase find loop_ph when loop_db=0 cross=last
+      let value = 180 + ota2_phase_dm_$phase
+      set pm_dm_$phase = "$&value"
+      let gain_db = {$vplot}.gain_db
+      meas ac ota2_gain_db_$phase find gain_db at=1k
+      meas ac ota2_gain_1mhz_db_$phase find gain_db at=1meg
+      let value = ota2_gain_db_$phase
+      set gain_$phase = "$&value"
+      let value = 10^(ota2_gain_1mhz_db_$phase / 20)
+      set unity_$phase = "$&value"
+    else
+      meas ac ota2_cross_cm_$phase when loop_db=0 cross=last
+      meas ac ota2_phase_cm_$phase find loop_ph when loop_db=0 cross=last
+      let value = 180 + ota2_phase_cm_$phase
+      set pm_cm_$phase = "$&value"
+    end
+  end
+end
+
+let e_out0 = 1e3 * abs($out_cm_op_0 - $out_cm_tr_0)
+let e_out1 = 1e3 * abs($out_cm_op_1 - $out_cm_tr_1)
+let e_sum0 = 1e3 * abs($sum_cm_op_0 - $sum_cm_tr_0)
+let e_sum1 = 1e3 * abs($sum_cm_op_1 - $sum_cm_tr_1)
+let e_out = e_out0
+if e_out1 > e_out0
+  let e_out = e_out1
+end
+let e_sum = e_sum0
+if e_sum1 > e_sum0
+  let e_sum = e_sum1
+end
+let e_boost = 1e3 * abs($boost_op_1 - $boost_tr_1)
+
+* ============================================================================
+* Figures
+* ============================================================================
+
+let pm = $pm_dm_0
+if $pm_dm_1 < $pm_dm_0
+  let pm = $pm_dm_1
+end
+let pm_cm = $pm_cm_0
+if $pm_cm_1 < $pm_cm_0
+  let pm_cm = $pm_cm_1
+end
+let gbw = $unity_0
+echo "pm_deg = $&pm"
+echo "pm_integration_deg = $pm_dm_0"
+echo "pm_hold_deg = $pm_dm_1"
+echo "pm_cm_deg = $&pm_cm"
+echo "gbw_mhz = $&gbw"
+echo "dc_gain_db = $gain_0"
+echo "op_out_cm_error_mv = $&e_out"
+echo "op_sum_cm_error_mv = $&e_sum"
+echo "op_boost_error_mv = $&e_boost"
+.endc
+
+.end
