@@ -5,11 +5,17 @@
 .param hold   = 0
 .param vin_cm = 0.4
 .param kboost = 0.86
+.param sum_cm = {vdd / 4}
+.param rsum   = 1meg
+.param rnoise = 1e12
 .csparam tclk_s = {tclk}
 .csparam vdd_s = {vdd}
 .csparam tstop_s = {12 * tclk}
 .csparam t_end2_s = {10 * tclk + 74.5n}
 .csparam t_end1_s = {11 * tclk + 35n}
+.csparam t_mid2_s = {10 * tclk + 58.5n}
+.csparam t_mid1_s = {11 * tclk + 19.5n}
+.csparam rnoise_eq_s = {2 * tclk / 1p}
 
 * ============================================================================
 * Bench sources
@@ -72,30 +78,68 @@ Rx2n x2n vocm 1k
 * ============================================================================
 * The summing-node paths close the differential loop at DC around vcmi,
 * which the capacitors alone leave open.
-* Poles: summing nodes 10 Mohm on about 5 pF (3 kHz), CMFB node 1 Mohm on
-* about 1 pF (160 kHz), boosted plates 1 Mohm on 0.3 pF (500 kHz), each more
-* than two decades below crossover. The CMFB target is the steady state of
-* the switched-capacitor network, and the boost target is the charge left on
-* the boost capacitor after it shares with the gate.
+* Poles: summing nodes 1 Mohm on about 5 pF (30 kHz) and boosted plates
+* 1 Mohm on 0.3 pF (500 kHz), each more than two decades below the
+* differential crossover. The CMFB node (1 Mohm on about 1 pF) is not, and
+* the common-mode note below says what that means for pm_cm_deg. The CMFB
+* target is the steady state of the switched-capacitor network, and the
+* boost target is the charge left on the boost capacitor after it shares
+* with the gate.
+* The summing nodes float, so their level is whatever charge each cycle
+* leaves on them. The target is the transient's own mean in each phase, and
+* sum_cm only starts the transient. At the fast corner about 2 nA of gate
+* and junction leakage leaves each summing node, which 10 Mohm turned into a
+* 20 mV shift of the .op. None of these paths exists on chip, so none of
+* them makes noise.
 
-Bdc_sum1p sum1p_target 0 v = v(vcmi) + (v(x1p) - v(x1n)) / 2
-Bdc_sum1n sum1n_target 0 v = v(vcmi) - (v(x1p) - v(x1n)) / 2
-Rdc_sum1p sum1p_target sum1p 10meg
-Rdc_sum1n sum1n_target sum1n 10meg
-Rdc_sum2p sum2p vcmi 10meg
-Rdc_sum2n sum2n vcmi 10meg
+Bdc_sum1p sum1p_target 0 v = sum_cm + (v(x1p) - v(x1n)) / 2
+Bdc_sum1n sum1n_target 0 v = sum_cm - (v(x1p) - v(x1n)) / 2
+Rdc_sum1p sum1p_target sum1p {rsum} noisy=0
+Rdc_sum1n sum1n_target sum1n {rsum} noisy=0
+Rdc_sum2p sum2p vcmi 10meg noisy=0
+Rdc_sum2n sum2n vcmi 10meg noisy=0
 
 Bdc_cmfb cmfb_target 0 v = v(ibias1) + (v(x1p) + v(x1n)) / 2 - v(vocm)
-Rdc_cmfb cmfb_target xota1.cmfb 1meg
+Rdc_cmfb cmfb_target xota1.cmfb 1meg noisy=0
 
 Bdc_b1p b1p_target 0 v = v(xboot1p.boostbot) + kboost * vdd
 Bdc_b1n b1n_target 0 v = v(xboot1n.boostbot) + kboost * vdd
 Bdc_b2p b2p_target 0 v = v(xboot2p.boostbot) + kboost * vdd
 Bdc_b2n b2n_target 0 v = v(xboot2n.boostbot) + kboost * vdd
-Rdc_b1p b1p_target xboot1p.boosttop 1meg
-Rdc_b1n b1n_target xboot1n.boosttop 1meg
-Rdc_b2p b2p_target xboot2p.boosttop 1meg
-Rdc_b2n b2n_target xboot2n.boosttop 1meg
+Rdc_b1p b1p_target xboot1p.boosttop 1meg noisy=0
+Rdc_b1n b1n_target xboot1n.boosttop 1meg noisy=0
+Rdc_b2p b2p_target xboot2p.boosttop 1meg noisy=0
+Rdc_b2n b2n_target xboot2n.boosttop 1meg noisy=0
+
+* ============================================================================
+* Noise input
+* ============================================================================
+* At audio frequencies the switched Cs1 acts as a resistor of T/Cs1 from the
+* input to the summing node, with T the precise-mode period. The noise run
+* opens the summing-node paths above and drives the summing nodes from
+* vnoise through that resistor instead, so the integrator is the one that
+* the clocked circuit forms. Noise currents at the summing nodes (gate
+* leakage shot noise) are then referred to the input as the clocked circuit
+* refers them. Through 10 Mohm paths they read 60 times too high. Every
+* other run leaves these resistors open.
+
+Bnoise_ref nu_ref 0 v = sum_cm
+Vnoise     nu_p nu_ref dc 0 ac 0
+Rnu_p      nu_p   sum1p {rnoise} noisy=0
+Rnu_n      nu_ref sum1n {rnoise} noisy=0
+
+* ============================================================================
+* Poly resistor noise check
+* ============================================================================
+* Samples of the OTA's rppd and rhigh geometries and an ideal resistor, each
+* on its own node, compare thermal noise per ohm.
+
+Ichk_rppd  0 chk_rppd  dc 10n ac 0
+Xchk_rppd  chk_rppd  0 0 rppd w=2u l=6u
+Ichk_rhigh 0 chk_rhigh dc 10n ac 0
+Xchk_rhigh chk_rhigh 0 0 rhigh w=0.5u l=100u
+Ichk_ideal 0 chk_ideal dc 10n ac 0
+Rchk_ideal chk_ideal 0 100k
 
 * starting guesses for the phase-1 operating point, which fails without them
 .nodeset v(xboot1p.boosttop)={hold * (vin_cm + kboost * vdd) + (1 - hold) * vdd}
@@ -123,7 +167,9 @@ set pi_deg = 57.29577951
 * The transient starts in phase 1. Phase 2 is sampled just before phi2e
 * falls in cycle 10, phase 1 just before phi1e falls in cycle 11. The boost
 * capacitor is recharged in every phase 2, so the boosted level that the
-* transient reaches sets the target of the bench-only path for .op.
+* transient reaches sets the target of the bench-only path for .op. The
+* summing-node target of each phase is the mean over the second half of
+* that phase.
 
 alterparam hold = 1
 alterparam kboost = 0.86
@@ -138,7 +184,9 @@ meas tran ota1_sum_cm_tr_0 find sum_cm at=$&t_end2_s
 meas tran ota1_out_cm_tr_1 find out_cm at=$&t_end1_s
 meas tran ota1_sum_cm_tr_1 find sum_cm at=$&t_end1_s
 meas tran ota1_boost_tr_1  find boost  at=$&t_end1_s
-foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1
+meas tran ota1_sum_cm_mean_0 avg sum_cm from=$&t_mid2_s to=$&t_end2_s
+meas tran ota1_sum_cm_mean_1 avg sum_cm from=$&t_mid1_s to=$&t_end1_s
+foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 sum_cm_mean_0 sum_cm_mean_1
   let value = ota1_$name
   set $name = "$&value"
 end
@@ -151,9 +199,29 @@ alterparam kboost = $&value
 * ============================================================================
 * Tv from the voltage run, Ti from the current run, and
 * T = (Tv Ti - 1) / (Tv + Ti + 2), differential and common mode.
+*
+* Common-mode note. In .ac the CMFB switches are frozen, so the CM loop
+* closes at low frequency only through the bench path to the CMFB node, and
+* its crossover follows that path. At typ the integration-phase crossover
+* was 172 kHz, 17.6 kHz and 1.75 kHz for 1, 10 and 100 Mohm, with margins
+* of 91, 92 and 94 degrees (89, 92 and 93 in the sampling phase). The sense
+* capacitors alone stay below 0 dB (-31 dB at 100 kHz with 100 Mohm), so
+* the loop has one dominant pole whatever sets it. pm_cm_deg shows that the
+* OTA adds no second pole near the CM crossover. It is not the margin of the
+* clocked loop, which a transient checked instead. At typ, with the path at
+* 100 Mohm so that only the switched capacitors act, a 10 uA common-mode
+* step into each output raised the output CM by 6.6 mV, peaked at 8.3 mV
+* one cycle later and fell to 5.2 mV within about 10 cycles, with no
+* undershoot or ringing. At slow the same step gave 6.5 mV, a 10.1 mV peak
+* and 6.4 mV after about 10 cycles, again without ringing.
 
 foreach phase 0 1
   alterparam hold = $phase
+  if $phase = 0
+    alterparam sum_cm = $sum_cm_mean_0
+  else
+    alterparam sum_cm = $sum_cm_mean_1
+  end
   reset
   delete all
   save v(o1p) v(o1n) v(x1p) v(x1n) v(sum1p) v(sum1n) v(xboot2p.gate) i(vinjp) i(vinjn)
@@ -207,6 +275,50 @@ foreach phase 0 1
   end
 end
 
+* ============================================================================
+* Input noise in the integration phase
+* ============================================================================
+* ngspice has no periodic noise analysis, so this is an estimate from .noise
+* at the integration-phase bias point. It leaves out the broadband thermal
+* noise that sampling folds into the band.
+* A run with the per-device summary at typ gave 9.1 uV, nearly all flicker
+* noise of the input pair and the first-stage loads. The rhigh pair (Xrcm)
+* gave 0.04 uV and the rppd pair (Xrz) 1e-10 V, so both make noise and
+* neither matters here. The summary's per-source lines of the PSP and
+* r3_cmc devices do not add up, only the per-device totals do.
+
+alterparam hold = 0
+alterparam sum_cm = $sum_cm_mean_0
+alterparam rnoise = $&rnoise_eq_s
+alterparam rsum = 1e12
+reset
+noise v(o1p, o1n) vnoise dec 20 10 20k
+let noise_uv = inoise_total * 1e6
+set noise_value = "$&noise_uv"
+
+* ============================================================================
+* Poly resistor noise against an ideal resistor
+* ============================================================================
+
+op
+let r_rppd  = v(chk_rppd) / 10n
+let r_rhigh = v(chk_rhigh) / 10n
+let r_ideal = v(chk_ideal) / 10n
+set r_rppd_value = "$&r_rppd"
+set r_rhigh_value = "$&r_rhigh"
+set r_ideal_value = "$&r_ideal"
+foreach part rppd rhigh ideal
+  noise v(chk_$part) ichk_$part lin 11 100k 200k
+  let value = onoise_total^2
+  set s_$part = "$&value"
+end
+let rppd_ratio  = sqrt(($s_rppd / $r_rppd_value) / ($s_ideal / $r_ideal_value))
+let rhigh_ratio = sqrt(($s_rhigh / $r_rhigh_value) / ($s_ideal / $r_ideal_value))
+
+* ============================================================================
+* Operating point errors
+* ============================================================================
+
 let e_out0 = 1e3 * abs($out_cm_op_0 - $out_cm_tr_0)
 let e_out1 = 1e3 * abs($out_cm_op_1 - $out_cm_tr_1)
 let e_sum0 = 1e3 * abs($sum_cm_op_0 - $sum_cm_tr_0)
@@ -238,6 +350,9 @@ echo "dc_gain_db = $gain_0"
 echo "op_out_cm_error_mv = $&e_out"
 echo "op_sum_cm_error_mv = $&e_sum"
 echo "op_boost_error_mv = $&e_boost"
+echo "noise_in_uv = $noise_value"
+echo "rppd_noise_ratio = $&rppd_ratio"
+echo "rhigh_noise_ratio = $&rhigh_ratio"
 .endc
 
 .end

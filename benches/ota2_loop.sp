@@ -4,11 +4,14 @@
 .param tclk   = 78.125n
 .param hold   = 0
 .param kboost = 0.86
+.param sum_cm = {vdd / 4}
 .csparam tclk_s = {tclk}
 .csparam vdd_s = {vdd}
 .csparam tstop_s = {12 * tclk}
 .csparam t_end2_s = {10 * tclk + 74.5n}
 .csparam t_end1_s = {11 * tclk + 35n}
+.csparam t_mid2_s = {10 * tclk + 58.5n}
+.csparam t_mid1_s = {11 * tclk + 19.5n}
 
 * ============================================================================
 * Bench sources
@@ -65,18 +68,28 @@ Cquantn x2n 0 20f
 * ============================================================================
 * The summing-node paths close the differential loop at DC, which the
 * capacitors alone leave open.
-* Poles: summing nodes 10 Mohm on about 2 pF (8 kHz), CMFB node 1 Mohm on
-* about 1 pF (160 kHz), boosted plates 1 Mohm on 0.3 pF (500 kHz), each more
-* than two decades below crossover. The CMFB target is the steady state of
-* the switched-capacitor network, and the boost target is the charge left on
-* the boost capacitor after it shares with the gate.
+* Poles: summing nodes 1 Mohm on about 2 pF (80 kHz) and boosted plates
+* 1 Mohm on 0.3 pF (500 kHz), each more than two decades below the
+* differential crossover. The CMFB node (1 Mohm on about 1 pF) is not, and
+* the common-mode note below says what that means for pm_cm_deg. The CMFB
+* target is the steady state of the switched-capacitor network, and the
+* boost target is the charge left on the boost capacitor after it shares
+* with the gate.
 
-* Cd2 moves from vcmi to the DAC common mode each cycle, which lifts the
-* summing nodes by a third of that step (Cd2 against Cs2 plus Cd2).
-Bdc_sum2p sum2p_target 0 v = v(vcmi) + ((v(vrefp) + v(vrefn)) / 2 - v(vcmi)) / 3 + (v(x2p) - v(x2n)) / 2
-Bdc_sum2n sum2n_target 0 v = v(vcmi) + ((v(vrefp) + v(vrefn)) / 2 - v(vcmi)) / 3 - (v(x2p) - v(x2n)) / 2
-Rdc_sum2p sum2p_target sum2p 10meg
-Rdc_sum2n sum2n_target sum2n 10meg
+* The summing nodes float, so their level is whatever charge each cycle
+* leaves on them. Three steps set it: the Cd2 bottom plates move from vcmi to
+* the DAC common mode, the Cs2 bottom plates meet vocm lifted by the phi2
+* feedthrough of the long Xcmp switches (tens of mV at the end of phase 2),
+* and the input pair's gate-to-well capacitance ties the node to the tail.
+* A formula for the first step alone left the .op up to 30 mV low. The
+* target is the transient's own mean in each phase, and sum_cm only starts
+* the transient. The paths are 1 Mohm, because the gate and junction leakage
+* of the summing node (nA at the fast corner) would shift the .op through
+* 10 Mohm.
+Bdc_sum2p sum2p_target 0 v = sum_cm + (v(x2p) - v(x2n)) / 2
+Bdc_sum2n sum2n_target 0 v = sum_cm - (v(x2p) - v(x2n)) / 2
+Rdc_sum2p sum2p_target sum2p 1meg
+Rdc_sum2n sum2n_target sum2n 1meg
 
 Bdc_cmfb cmfb_target 0 v = v(ibias2) + (v(x2p) + v(x2n)) / 2 - v(vocm)
 Rdc_cmfb cmfb_target xota2.cmfb 1meg
@@ -105,7 +118,9 @@ set pi_deg = 57.29577951
 * The transient starts in phase 1. Phase 2 is sampled just before phi2e
 * falls in cycle 10, phase 1 just before phi1e falls in cycle 11. The boost
 * capacitor is recharged in every phase 2, so the boosted level that the
-* transient reaches sets the target of the bench-only path for .op.
+* transient reaches sets the target of the bench-only path for .op. The
+* summing-node target of each phase is the mean over the second half of
+* that phase.
 
 alterparam hold = 1
 alterparam kboost = 0.86
@@ -120,7 +135,9 @@ meas tran ota2_sum_cm_tr_0 find sum_cm at=$&t_end2_s
 meas tran ota2_out_cm_tr_1 find out_cm at=$&t_end1_s
 meas tran ota2_sum_cm_tr_1 find sum_cm at=$&t_end1_s
 meas tran ota2_boost_tr_1  find boost  at=$&t_end1_s
-foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1
+meas tran ota2_sum_cm_mean_0 avg sum_cm from=$&t_mid2_s to=$&t_end2_s
+meas tran ota2_sum_cm_mean_1 avg sum_cm from=$&t_mid1_s to=$&t_end1_s
+foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 sum_cm_mean_0 sum_cm_mean_1
   let value = ota2_$name
   set $name = "$&value"
 end
@@ -133,9 +150,24 @@ alterparam kboost = $&value
 * ============================================================================
 * Tv from the voltage run, Ti from the current run, and
 * T = (Tv Ti - 1) / (Tv + Ti + 2), differential and common mode.
+*
+* Common-mode note. In .ac the CMFB switches are frozen, so the CM loop
+* closes at low frequency only through the bench path to the CMFB node, and
+* its crossover follows that path. At typ the integration-phase crossover
+* was 175 kHz, 17.7 kHz and 1.76 kHz for 1, 10 and 100 Mohm, with margins
+* of 91, 93 and 93 degrees (90, 92 and 93 in the sampling phase), and the
+* sense capacitors alone stay below 0 dB. pm_cm_deg therefore shows that
+* the OTA adds no second pole near the CM crossover, not the margin of the
+* clocked loop. The clocked CM loop of this OTA was checked by a
+* common-mode step transient in the OTA1 loop testbench.
 
 foreach phase 0 1
   alterparam hold = $phase
+  if $phase = 0
+    alterparam sum_cm = $sum_cm_mean_0
+  else
+    alterparam sum_cm = $sum_cm_mean_1
+  end
   reset
   delete all
   save v(o2p) v(o2n) v(x2p) v(x2n) v(sum2p) v(sum2n) v(x1p) v(xboot2p.gate) i(vinjp) i(vinjn)

@@ -32,9 +32,10 @@ Xbotoff boostbot phib vss vss sg13_lv_nmos w=2u l=0.13u             $ bottom pla
 Xtogate boosttop pgate gate boosttop sg13_lv_pmos w=4u l=0.13u ng=2  $ charges the gate node in 0.2 ns
 Xtoin   boostbot gate  in   vss      sg13_lv_nmos w=2u l=0.13u        $ lifts the bottom plate to the input
 
-* Xpgoff is ratioed against Xpgon1 at the start of the on phase. It only has
-* to hold pgate at the boosted plate in the off phase, so it is weak.
-Xpgoff boosttop gate pgate    boosttop sg13_lv_pmos w=0.3u l=0.3u    $ weak, loses to Xpgon1
+* Xpgoff lifts pgate to the supply as soon as phi falls. Gated by the boosted
+* gate instead, it stayed off while Xtogate joined the plate to the falling
+* gate, so Cboost drained into Xgoff for 20 ns after every phase at ss.
+Xpgoff pgate    phi  supply   vdd      sg13_lv_pmos w=1u l=0.13u     $ turns Xtogate off in 0.3 ns
 Xpgon1 pgate    phi  boostbot vss      sg13_lv_nmos w=1u l=0.13u     $ starts the on phase
 Xpgon2 pgate    gate boostbot vss      sg13_lv_nmos w=1u l=0.13u     $ keeps pgate at the input level
 

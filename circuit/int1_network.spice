@@ -62,10 +62,12 @@ XCi1n_16 sumn outn cap_cmim w=12.9u l=12.9u
 * Top-plate switches at vcmi
 * ============================================================================
 
-Xtop1p topp phi1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 0.8 kohm at ss, 0.8 ns on Cs1
-Xtop1n topn phi1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 0.8 kohm at ss, 0.8 ns on Cs1
-Xtop2p topp phi2e sump vss sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the phase-1 switch
-Xtop2n topn phi2e sumn vss sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the phase-1 switch
+* L of 0.5 um lowers Vth by 0.14 V against minimum length, which keeps
+* 0.26 V of overdrive at vcmi + 0.1 V at ss, 1.08 V and -40 C.
+Xtop1p topp phi1e vcmi vss sg13_lv_nmos w=4u l=0.5u ng=2  $ 1.5 ns on Cs1 at ss, 85 C
+Xtop1n topn phi1e vcmi vss sg13_lv_nmos w=4u l=0.5u ng=2  $ 1.5 ns on Cs1 at ss, 85 C
+Xtop2p topp phi2e sump vss sg13_lv_nmos w=4u l=0.5u ng=2  $ same as the phase-1 switch
+Xtop2n topn phi2e sumn vss sg13_lv_nmos w=4u l=0.5u ng=2  $ same as the phase-1 switch
 
 * ============================================================================
 * DAC switches, phase 2
@@ -80,14 +82,15 @@ Xdacnn botn selp  vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 $ mirror of Xdacpn
 * Differential reset
 * ============================================================================
 
-Xrstsp sump rst vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2    $ 0.8 kohm on Cs1 plus Ci1
-Xrstsn sumn rst vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2    $ 0.8 kohm on Cs1 plus Ci1
+Xrstsp sump rst vcmi vss sg13_lv_nmos w=8u l=0.5u ng=4     $ 3.8 ns on Cs1 plus Ci1 at ss, 85 C
+Xrstsn sumn rst vcmi vss sg13_lv_nmos w=8u l=0.5u ng=4     $ 3.8 ns on Cs1 plus Ci1 at ss, 85 C
 
-* The output short passes vocm +- 0.31 V, so the long NMOS covers the low half
-* and the PMOS the high half. Both are weakest near 0.6 V at ss and -40 C
-* (about 25 kohm.um together), which sets 20 um for 1.25 kohm on Ci1.
-Xrstop outp rst  outn vss sg13_lv_nmos w=20u l=1u ng=4     $ low Vth half
-Xrstpp outp rstb outn vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ high half
+* The output CM is held at vocm, so the lower terminal of the short never
+* rises above vocm and the NMOS carries the settling. L of 4 um keeps 0.15 V
+* of overdrive at vocm + 50 mV at ss, 1.08 V and -40 C. The PMOS only
+* speeds up the large-signal start of reset.
+Xrstop outp rst  outn vss sg13_lv_nmos w=40u l=4u ng=8     $ 2.4 ns on Ci1 / 2 at ss
+Xrstpp outp rstb outn vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ high half, large signal
 
 * ============================================================================
 * Estimated wire loads

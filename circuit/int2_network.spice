@@ -37,26 +37,28 @@ XCi2n_4  sumn outn cap_cmim w=12.9u l=12.9u
 * Top-plate switches at vcmi
 * ============================================================================
 
-Xtop1p topp phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u  $ 1.6 kohm at ss, 1.2 ns on Cs2 plus Cd2
-Xtop1n topn phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u  $ 1.6 kohm at ss, 1.2 ns on Cs2 plus Cd2
-Xtop2p topp phi2e sump vss sg13_lv_nmos w=2u l=0.13u  $ same as the phase-1 switch
-Xtop2n topn phi2e sumn vss sg13_lv_nmos w=2u l=0.13u  $ same as the phase-1 switch
+* L of 0.5 um for overdrive at vcmi, as in integrator 1
+Xtop1p topp phi1e vcmi vss sg13_lv_nmos w=2u l=0.5u  $ 2.3 ns on Cs2 plus Cd2 at ss, 85 C
+Xtop1n topn phi1e vcmi vss sg13_lv_nmos w=2u l=0.5u  $ 2.3 ns on Cs2 plus Cd2 at ss, 85 C
+Xtop2p topp phi2e sump vss sg13_lv_nmos w=2u l=0.5u  $ same as the phase-1 switch
+Xtop2n topn phi2e sumn vss sg13_lv_nmos w=2u l=0.5u  $ same as the phase-1 switch
 
 * ============================================================================
 * Cs2 bottom plates to vocm, phase 2
 * ============================================================================
 
-* At ss, 1.08 V and -40 C a 1 um NMOS at vocm keeps only 0.14 V of overdrive,
-* so L is 2 um (Vth 0.38 V there, 0.16 V of overdrive).
-Xcmp botp phi2 vocm vss sg13_lv_nmos w=10u l=2u ng=2  $ 37 kohm.um at 85 C, 1.9 ns on Cs2
-Xcmn botn phi2 vocm vss sg13_lv_nmos w=10u l=2u ng=2  $ 37 kohm.um at 85 C, 1.9 ns on Cs2
+* At ss, 1.08 V and -40 C an NMOS of L = 2 um keeps only 0.13 V of overdrive
+* at vocm + 50 mV, and L = 5 um keeps 0.16 V. W is held to 12 um because each
+* gate adds about 0.7 pF to phi2.
+Xcmp botp phi2 vocm vss sg13_lv_nmos w=12u l=5u ng=2  $ 4 ns on Cs2 at ss, 85 C
+Xcmn botn phi2 vocm vss sg13_lv_nmos w=12u l=5u ng=2  $ 4 ns on Cs2 at ss, 85 C
 
 * ============================================================================
 * Cd2 bottom plates, vcmi in phase 1 and DAC in phase 2
 * ============================================================================
 
-Xdcmp  dacp phi1  vcmi  vss sg13_lv_nmos w=1u l=0.13u  $ 3.3 kohm, 0.8 ns on Cd2
-Xdcmn  dacn phi1  vcmi  vss sg13_lv_nmos w=1u l=0.13u  $ 3.3 kohm, 0.8 ns on Cd2
+Xdcmp  dacp phi1  vcmi  vss sg13_lv_nmos w=1u l=0.5u   $ 1.6 ns on Cd2 at ss, 85 C
+Xdcmn  dacn phi1  vcmi  vss sg13_lv_nmos w=1u l=0.5u   $ 1.6 ns on Cd2 at ss, 85 C
 Xdacpp dacp selpb vrefp vdd sg13_lv_pmos w=2u l=0.13u  $ 0.8 V at 6.2 kohm.um, 0.8 ns on Cd2
 Xdacpn dacp seln  vrefn vss sg13_lv_nmos w=1u l=0.13u  $ 0 V, 0.4 ns on Cd2
 Xdacnp dacn selnb vrefp vdd sg13_lv_pmos w=2u l=0.13u  $ mirror of Xdacpp
@@ -66,13 +68,12 @@ Xdacnn dacn selp  vrefn vss sg13_lv_nmos w=1u l=0.13u  $ mirror of Xdacpn
 * Differential reset
 * ============================================================================
 
-Xrstsp sump rst vcmi vss sg13_lv_nmos w=2u l=0.13u     $ 1.6 kohm on Ci2 plus Cs2 and Cd2
-Xrstsn sumn rst vcmi vss sg13_lv_nmos w=2u l=0.13u     $ 1.6 kohm on Ci2 plus Cs2 and Cd2
+Xrstsp sump rst vcmi vss sg13_lv_nmos w=4u l=0.5u ng=2  $ 2.7 ns on Ci2, Cs2 and Cd2 at ss, 85 C
+Xrstsn sumn rst vcmi vss sg13_lv_nmos w=4u l=0.5u ng=2  $ 2.7 ns on Ci2, Cs2 and Cd2 at ss, 85 C
 
-* Output short at vocm +- 0.31 V: long NMOS for the low half, PMOS for the
-* high half, 8 um each for 3 kohm on Ci2 where both are weakest.
-Xrstop outp rst  outn vss sg13_lv_nmos w=8u l=1u ng=2      $ low Vth half
-Xrstpp outp rstb outn vdd sg13_lv_pmos w=8u l=0.13u ng=2   $ high half
+* Output short, NMOS from the lower terminal as in integrator 1
+Xrstop outp rst  outn vss sg13_lv_nmos w=10u l=4u ng=2     $ 2.2 ns on Ci2 / 2 at ss
+Xrstpp outp rstb outn vdd sg13_lv_pmos w=8u l=0.13u ng=2   $ high half, large signal
 
 * ============================================================================
 * Estimated wire loads

@@ -1,0 +1,138 @@
+* tracknhold_fine.sp    track-and-hold at a tenth of the tolerance
+* ----------------------------------------------------------------------------
+
+* -3 dBFS at 18.75 kHz, 1024 coherent samples at 6.4 MHz (3 cycles)
+.param vin_peak = 0.28284
+.param vin_cm   = 0.4
+.param fin      = 18.75k
+.param tsample  = 156.25n
+.param twidth   = 72n
+.param tgap     = 2n
+.param tearly   = 1n
+.param tedge    = 100p
+.param lead     = 12
+.param count    = 1024
+.param step_max = 1n
+
+* held value is read after phi1e has opened the top plates, just before phi1
+.param tfirst   = {lead * tsample + twidth - 0.3n}
+.param tlast    = {tfirst + (count - 1) * tsample}
+.csparam tfirst_s = {tfirst}
+.csparam tlast_s  = {tlast}
+
+* ============================================================================
+* Supplies, references and input
+* ============================================================================
+
+Vsupply vdd 0 {vdd}
+
+Vrefp_src vrefp_src 0 0.8
+Rrefp     vrefp_src vrefp 20
+Crefp     vrefp 0 100p
+Vrefn_src vrefn_src 0 0
+Rrefn     vrefn_src vrefn 20
+Crefn     vrefn 0 100p
+
+* vcmi and vocm as the bias cell would hold them, decoupled on chip
+Vcmi_src vcmi_src 0 0.3
+Rcmi     vcmi_src vcmi 200
+Ccmi     vcmi 0 10p
+* the shorted integrator outputs sit at vocm through 1 kohm in place of OTA1
+Vocm_src vocm_src 0 {vdd / 2}
+Rocmp    vocm_src outp 1k
+Rocmn    vocm_src outn 1k
+
+Vinp_src vinp_src 0 sin({vin_cm} {vin_peak} {fin})
+Rinp     vinp_src vinp 100
+Vinn_src vinn_src 0 sin({vin_cm} {-vin_peak} {fin})
+Rinn     vinn_src vinn 100
+
+* ============================================================================
+* Phases
+* ============================================================================
+
+.subckt phase_driver vdd vss in out
+Xn1 mid in  vss vss sg13_lv_nmos w=1u l=0.13u
+Xp1 mid in  vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xn2 out mid vss vss sg13_lv_nmos w=4u l=0.13u
+Xp2 out mid vdd vdd sg13_lv_pmos w=8u l=0.13u
+.ends phase_driver
+
+* phi1 from 0, phi2 after a 2 ns gap, v held at 1 so selp follows phi2
+Vphi1_src  phi1_src  0 pulse(0 {vdd} 0 {tedge} {tedge} {twidth - tedge} {tsample})
+Vphi1b_src phi1b_src 0 pulse({vdd} 0 0 {tedge} {tedge} {twidth - tedge} {tsample})
+Vphi1e_src phi1e_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {twidth - tearly - tedge} {tsample})
+Vphi2e_src phi2e_src 0 pulse(0 {vdd} {twidth + tgap} {tedge} {tedge} {twidth - tearly - tedge} {tsample})
+Vselp_src  selp_src  0 pulse(0 {vdd} {twidth + tgap} {tedge} {tedge} {twidth - tedge} {tsample})
+Vselpb_src selpb_src 0 pulse({vdd} 0 {twidth + tgap} {tedge} {tedge} {twidth - tedge} {tsample})
+
+Rphi1  phi1_src  phi1_in  50
+Rphi1b phi1b_src phi1b_in 50
+Rphi1e phi1e_src phi1e_in 50
+Rphi2e phi2e_src phi2e_in 50
+Rselp  selp_src  selp_in  50
+Rselpb selpb_src selpb_in 50
+
+Xdrv_phi1  vdd 0 phi1_in  phi1  phase_driver
+Xdrv_phi1b vdd 0 phi1b_in phi1b phase_driver
+Xdrv_phi1e vdd 0 phi1e_in phi1e phase_driver
+Xdrv_phi2e vdd 0 phi2e_in phi2e phase_driver
+Xdrv_selp  vdd 0 selp_in  selp  phase_driver
+Xdrv_selpb vdd 0 selpb_in selpb phase_driver
+
+* integrator 2 bootswitches, OTA CMFB switches and routing on the same lines
+Cload_phi1  phi1  0 60f
+Cload_phi1b phi1b 0 60f
+Cload_phi1e phi1e 0 30f
+Cload_phi2e phi2e 0 30f
+Cload_selp  selp  0 20f
+Cload_selpb selpb 0 20f
+
+* Static controls: v = 1, and reset held. The reset switches then hold the
+* summing nodes at vcmi in phase 2 in place of the OTA virtual ground.
+Vseln  seln_src  0 0
+Rseln  seln_src  seln  200
+Vselnb selnb_src 0 {vdd}
+Rselnb selnb_src selnb 200
+Vrst   rst_src   0 {vdd}
+Rrst   rst_src   rst   200
+Vrstb  rstb_src  0 0
+Rrstb  rstb_src  rstb  200
+Vpd    pd_src    0 0
+Rpd    pd_src    pd    200
+
+* ============================================================================
+* Sampling network
+* ============================================================================
+
+Xbootp vdd 0 vinp botp phi1 phi1b pd bootswitch
+Xbootn vdd 0 vinn botn phi1 phi1b pd bootswitch
+Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
++ selp selpb seln selnb rst rstb int1_network
+
+* The output step equals the sampling period and the output starts at the
+* first sample, so linearize below lands exactly on the sampling instants.
+.tran {tsample} {tlast + 1n} {tfirst} {step_max}
+
+.control
+* a tenth of the sign-off tolerances, to show that the spurs are not numerical
+option reltol=1e-5 abstol=1e-13 vntol=1e-7
+save v(botp) v(botn) v(xnet.topp) v(xnet.topn)
+run
+
+* no record is written from a run that stopped early
+let finished = time[length(time) - 1]
+if finished lt $&tlast_s
+  echo "transient stopped at $&finished s, no samples written"
+else
+  linearize v(botp) v(botn) v(xnet.topp) v(xnet.topn)
+  let held = v(botp) - v(xnet.topp) - v(botn) + v(xnet.topn)
+  wrdata held.txt held
+  let points = length(held)
+  let held_mv = 1e3 * (vecmax(held) - vecmin(held)) / 2
+  echo "held_points = $&points"
+  echo "held_peak_mv = $&held_mv"
+end
+.endc
+
+.end
