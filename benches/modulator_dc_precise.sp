@@ -22,14 +22,18 @@ Vmode mode_drive 0 {mode_level}
 Vpd   pd_drive 0 0
 Vrst  rst_drive 0 pwl(0 {vdd} {trst} {vdd} {trst + 200p} 0)
 
-.tran 0.5n {tstop}
+* Trapezoidal steps at reltol 1e-3 keep a whole-modulator run within its
+* CPU budget. Gear at 1e-4 takes five times longer for the same count.
+.option method=trap reltol=1e-3
+.tran 1n {tstop} 0 5n
 
 .control
 save v(dclk) v(dout) v(rst) v(vrefp) v(vrefn)
 run
 
 * reference droop under the DAC's charge
-meas tran vref_avg avg v(vrefp, vrefn) from=$&trst_s to=$&tstop_s
+let vref = v(vrefp) - v(vrefn)
+meas tran vref_avg avg vref from=$&trst_s to=$&tstop_s
 let droop = (0.8 - vref_avg) * 1e6
 echo "vref_droop_uv = $&droop"
 

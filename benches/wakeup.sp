@@ -21,7 +21,10 @@ Vrst_n        rst_n_src 0 pwl(0 0 {tclk} 0 {tclk + 200p} {vdd})
 Venable       enable_src 0 pwl(0 0 {tenable} 0 {tenable + 200p} {vdd})
 Vmode_request mode_request_src 0 {vdd}
 
-.tran 0.5n {tstop}
+* Trapezoidal steps at reltol 1e-3 keep a whole-modulator run within its
+* CPU budget. Gear at 1e-4 takes five times longer for the same count.
+.option method=trap reltol=1e-3
+.tran 1n {tstop} 0 5n
 
 .control
 save v(dclk) v(dout) v(ready) v(pd)

@@ -1,0 +1,100 @@
+* ----------------------------------------------------------------------------
+* quantizer.spice    StrongARM comparator with NAND latch
+* ----------------------------------------------------------------------------
+
+.subckt quantizer vdd vss inp inn strobe pd dout doutb
+
+* ============================================================================
+* Power-down header and supply decoupling
+* ============================================================================
+
+Xhead1   vdd  pd qmid vdd sg13_lv_pmos w=20u  l=0.3u  ng=2  $ 500 ohm pair at ss, 4 nA off at ff 85 C
+Xhead2   qmid pd vddq vdd sg13_lv_pmos w=20u  l=0.3u  ng=2  $ second blocker in power-down
+Xrail_pd vddq pd vss  vss sg13_lv_nmos w=0.5u l=0.13u       $ gated rail to vss in power-down
+
+* covers the reset charge of the latch nodes, about 0.1 pC
+Xdecap1 vss vddq vss vss sg13_lv_nmos w=10u l=4u ng=2  $ 0.5 pF
+Xdecap2 vss vddq vss vss sg13_lv_nmos w=10u l=4u ng=2  $ 0.5 pF
+
+* ============================================================================
+* StrongARM latch
+* ============================================================================
+
+Xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ small drop under both branches
+
+* The inputs sit at vocm (0.54 V at 1.08 V). A long channel lowers the
+* threshold of this kit's NMOS, which keeps the pair well on at ss and
+* -40 C. A minimum-length pair took 3.0 ns there, against 1.5 ns.
+Xinp din_n inp tail vss sg13_lv_nmos w=4u l=1u ng=2  $ 4 um2 of gate against offset
+Xinn din_p inn tail vss sg13_lv_nmos w=4u l=1u ng=2  $ 50 fF on each output of integrator 2
+
+* cross-coupled pair, latn falls when inp is above inn
+Xlatn_n latn latp din_n vss sg13_lv_nmos w=2u l=0.13u  $ minimum length for fast regeneration
+Xlatp_n latp latn din_p vss sg13_lv_nmos w=2u l=0.13u
+Xlatn_p latn latp vddq  vdd sg13_lv_pmos w=2u l=0.13u
+Xlatp_p latp latn vddq  vdd sg13_lv_pmos w=2u l=0.13u
+
+* reset to the rail while strobe is low, inner nodes too so that no charge
+* from the last decision is left on them
+Xrst_latn latn  strobe vddq vdd sg13_lv_pmos w=1u l=0.13u  $ resets in well under the 41 ns of phase 2
+Xrst_latp latp  strobe vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xrst_din  din_n strobe vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xrst_dip  din_p strobe vddq vdd sg13_lv_pmos w=1u l=0.13u
+
+* ============================================================================
+* Output stage of the comparator
+* ============================================================================
+
+* Both inverters sit in the same state during reset, so the comparator
+* sees equal loads whatever the last decision was. Driving the NAND latch
+* directly gave a state-dependent load and more than 1 mV of hysteresis.
+Xsn1_p setn1 latn vddq vdd sg13_lv_pmos w=1u   l=0.13u  $ minimum load on the latch nodes
+Xsn1_n setn1 latn vss  vss sg13_lv_nmos w=0.5u l=0.13u
+Xsp1_p setp1 latp vddq vdd sg13_lv_pmos w=1u   l=0.13u
+Xsp1_n setp1 latp vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+Xsn2_p setn setn1 vddq vdd sg13_lv_pmos w=2u l=0.13u  $ sets the latch in one gate delay
+Xsn2_n setn setn1 vss  vss sg13_lv_nmos w=1u l=0.13u
+Xsp2_p setp setp1 vddq vdd sg13_lv_pmos w=2u l=0.13u
+Xsp2_n setp setp1 vss  vss sg13_lv_nmos w=1u l=0.13u
+
+* ============================================================================
+* NAND latch, holds the decision while the comparator resets
+* ============================================================================
+
+Xq_p1 q   setn vddq vdd sg13_lv_pmos w=1u l=0.13u  $ series 1 um NMOS pair, equal edges
+Xq_p2 q   qb   vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xq_n1 q   setn q_m  vss sg13_lv_nmos w=1u l=0.13u
+Xq_n2 q_m qb   vss  vss sg13_lv_nmos w=1u l=0.13u
+
+Xqb_p1 qb   setp vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xqb_p2 qb   q    vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xqb_n1 qb   setp qb_m vss sg13_lv_nmos w=1u l=0.13u
+Xqb_n2 qb_m q    vss  vss sg13_lv_nmos w=1u l=0.13u
+
+* ============================================================================
+* Output buffers
+* ============================================================================
+
+Xdout_p  dout  qb vddq vdd sg13_lv_pmos w=2u l=0.13u  $ drives the clock generator and a filter input
+Xdout_n  dout  qb vss  vss sg13_lv_nmos w=1u l=0.13u
+Xdoutb_p doutb q  vddq vdd sg13_lv_pmos w=2u l=0.13u  $ matches dout, so the latch stays balanced
+Xdoutb_n doutb q  vss  vss sg13_lv_nmos w=1u l=0.13u
+
+* hold the outputs low once the gated rail has decayed in power-down
+Xpd_dout  dout  pd vss vss sg13_lv_nmos w=0.5u l=0.13u  $ holds a line, no speed needed
+Xpd_doutb doutb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* ============================================================================
+* Estimated wire loads
+* ============================================================================
+
+Cwire_inp   inp   vss 2f  $ input route from integrator 2
+Cwire_inn   inn   vss 2f  $ input route from integrator 2
+Cwire_latn  latn  vss 1f
+Cwire_latp  latp  vss 1f
+Cwire_tail  tail  vss 1f
+Cwire_dout  dout  vss 3f  $ output route to the block edge
+Cwire_doutb doutb vss 3f
+
+.ends quantizer
