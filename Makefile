@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_VVP := build/rtl/isoclocksigma_seq.vvp
 
-.PHONY: all rtl sim signoff test check layout sndr datasheet clean
+.PHONY: all rtl sim tracknhold-fine signoff test check layout sndr datasheet clean
 
 all: rtl
 
@@ -30,7 +30,13 @@ $(SEQ_VVP): rtl/isoclocksigma_seq.sv
 sim: rtl
 	@case "$(MODE)" in fast|precise) ;; *) echo "MODE must be fast or precise"; exit 2;; esac
 	@case "$(CORNER)" in typ|slow|fast) ;; *) echo "CORNER must be typ, slow or fast"; exit 2;; esac
-	signoff sim signoff/isoclocksigma.toml modulator_dc_$(MODE) --corner $(CORNER)
+	signoff sim signoff/isoclocksigma.toml modulator_dc_$(MODE) --corner $(CORNER) --samples 0
+
+# tolerance rerun of the track-and-hold, too long for CI
+tracknhold-fine:
+	@case "$(CORNER)" in typ|slow|fast) ;; *) echo "CORNER must be typ, slow or fast"; exit 2;; esac
+	signoff sim signoff/isoclocksigma.toml tracknhold --corner $(CORNER)
+	signoff sim signoff/isoclocksigma.toml tracknhold_fine --corner $(CORNER)
 
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \

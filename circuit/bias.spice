@@ -61,16 +61,17 @@ Xo2   o2     nref vss vss sg13_lv_nmos w=8u l=2u ng=2  $ 1 unit, 10 uA
 * ============================================================================
 
 * One string gives vocm = vdd/2 and vcmi = vdd/4 (0.3 V at 1.2 V). The
-* source resistance is 15 kohm and 11 kohm, and the MIM capacitors absorb
-* the switched-capacitor charge of each cycle.
-Xdh1  dh1 pd  vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  $ header, 50 ohm
-Xdh2  dtop pd dh1 vdd sg13_lv_pmos w=10u l=0.13u ng=2  $ second off device
-Xrd1a dtop dmid vss rppd w=1u l=57u                    $ 15 kohm
-Xrd1b dmid vocm vss rppd w=1u l=57u                    $ 15 kohm
-Xrd2  vocm vcmi vss rppd w=1u l=57u                    $ 15 kohm
-Xrd3  vcmi vss  vss rppd w=1u l=57u                    $ 15 kohm
-Xcocm vocm vss cap_cmim w=36.5u l=36.5u                $ 2 pF
-Xccmi vcmi vss cap_cmim w=36.5u l=36.5u                $ 2 pF
+* 10 pF MIM capacitors take the switched-capacitor charge of each cycle,
+* including the channel charge of the long vocm switches of integrator 2,
+* which kicked a 2 pF, 15 kohm version by up to 0.18 V.
+Xdh1  dh1 pd  vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ header, 25 ohm
+Xdh2  dtop pd dh1 vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ second off device
+Xrd1a dtop dmid vss rppd w=1u l=19u                    $ 5 kohm, 60 uA string
+Xrd1b dmid vocm vss rppd w=1u l=19u                    $ 5 kohm
+Xrd2  vocm vcmi vss rppd w=1u l=19u                    $ 5 kohm
+Xrd3  vcmi vss  vss rppd w=1u l=19u                    $ 5 kohm
+Xcocm vocm vss cap_cmim w=81.6u l=81.6u                $ 10 pF, 30 mV per 0.3 pC kick
+Xccmi vcmi vss cap_cmim w=81.6u l=81.6u                $ 10 pF
 
 * ============================================================================
 * Estimated wire loads

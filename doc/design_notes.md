@@ -30,3 +30,63 @@ runs are schematic runs made with `signoff sim` at the corner named.
    `.noise` run at typical.
 7. **Output common mode moved by ±30 mV across corners** while the loads and
    the drivers had different lengths. Both now use L = 1.5 µm.
+8. **Integrator 2's summing node sits above vcmi in operation**, because the
+   Cd2 bottom plate steps from vcmi to the DAC common mode each cycle and the
+   phase-2 edges lift vocm. A formula for the loop bench's `.op` target missed
+   it by 29.5 mV. Each phase's target is now the transient's own mean.
+9. **Leakage through 10 MΩ bench paths shifted the OTA1 operating point by
+   21 mV at the fast corner.** The summing-node paths are now 1 MΩ, still
+   more than two decades below the differential crossover.
+10. **The noise figure read 13.6 µV rms** because gate-leakage shot noise was
+    referred through the 10 MΩ bench path. The noise run now drives the
+    summing nodes through a noiseless resistor equal to T/Cs1.
+11. **OTA1 headroom at ff, 85 C and 1.08 V with bcs passives is −38.9 mV**
+    against 50 mV, at the second-stage PMOS source (VDS 0.235 V, vdss
+    0.274 V). Widening every mirror device in proportion reached +20 mV in a
+    scratch run. The row stays open.
+12. **vocm and vcmi were kicked by up to 0.18 V** by the channel charge of
+    integrator 2's long vocm switches into a 15 kΩ, 2 pF divider. The string
+    is now 4 × 5 kΩ with 10 pF on each level.
+
+## 2 Switches and track-and-hold
+
+1. **Bootstrapped switch turn-off at the slow corner.** Xpgoff was gated by
+   the boosted gate, so it stayed off while Xtogate tied Cboost to the
+   falling gate. The plate fell to 0.47 V and vdd-to-vss current flowed for
+   20 ns each cycle. Xpgoff is now a PMOS from the charged plate to pgate,
+   gated by phi.
+2. **vcmi switches had 111 mV to 121 mV of overdrive** at the slow corner and
+   −40 C, and the integrator-1 summing-node reset had R·C of 8.3 ns. They now
+   use L = 0.5 µm, which lowers the threshold by about 0.14 V, and the reset
+   switches are wider.
+3. **The vocm switches had 50 mV to 133 mV of overdrive** at the slow corner.
+   The output-short NMOS now conducts from the lower terminal (40/4 µm in
+   integrator 1, 10/4 µm in integrator 2) and the Cs2 vocm switch is
+   12/5 µm.
+
+## 3 Clock generator and quantizer
+
+1. **Quantizer hysteresis.** The NAND latch loaded the StrongARM outputs
+   unequally after each decision, and ±0.5 mV inputs were decided wrongly.
+   An equal inverter pair now sits between the comparator and the latch.
+2. **The power-down operating point at the slow corner was singular**
+   because gated-logic nodes and unclamped complement lines floated. The
+   gated rail is pulled to vss in power-down, all twelve outputs are clamped,
+   and the bench sets rshunt.
+3. **Power-down current read −0.2 nA** because clk coupled into vdd through
+   the PMOS gate-to-well capacitance. The PMOS wells of the gated logic are
+   on the gated rail.
+4. **The non-overlap gap was 3.9 ns at the slow corner** against 1.9 ns at
+   the fast corner, because the RC receiver drove a gate slowly through its
+   threshold. The RC is now driven from the loaded phase line into a light
+   two-inverter receiver, and the early-phase path is matched gate for gate.
+5. **Power-down release gave a 0.3 ns runt on phi1** and an overlap of phi1e
+   with phi2e. A copy of pd whose fall is delayed by about 2 ns holds both
+   non-overlap gates until the rail has settled.
+6. **A minimum-length comparator pair took 3.0 ns at the slow corner.** The
+   4/1 µm pair takes 1.46 ns.
+
+## 4 Whole modulator
+
+1. **Gear steps at reltol 1e-4 took 150 s for 18 clocks**, so a fast-mode run
+   of 128 clocks would take about 18 minutes against a 6-minute budget.
