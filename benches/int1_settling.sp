@@ -65,7 +65,7 @@ run
 
 * first integration phase after reset
 meas tran t_start when v(phi2e)=$&half rise=1 td=$&trst_s
-meas tran t_end   when v(phi2e)=$&half fall=1 td=$&trst_s
+meas tran t_end   when v(phi2e)=$&half fall=1 td=$&t_start
 let t_final = t_end - 0.1n
 let x1 = v(x1p) - v(x1n)
 meas tran x1_begin find x1 at=$&t_start

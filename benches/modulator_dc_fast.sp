@@ -22,9 +22,10 @@ Vmode mode_drive 0 {mode_level}
 Vpd   pd_drive 0 0
 Vrst  rst_drive 0 pwl(0 {vdd} {trst} {vdd} {trst + 200p} 0)
 
-* Trapezoidal steps at reltol 1e-3 keep a whole-modulator run within its
-* CPU budget. Gear at 1e-4 takes five times longer for the same count.
-.option method=trap reltol=1e-3
+* Trapezoidal steps at reltol 1e-4 keep a whole-modulator run near its CPU
+* budget. At 1e-3, with gear or trapezoidal steps, the run stops on a step
+* too small.
+.option method=trap reltol=1e-4
 .tran 1n {tstop} 0 5n
 
 .control

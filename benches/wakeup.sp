@@ -21,10 +21,14 @@ Vrst_n        rst_n_src 0 pwl(0 0 {tclk} 0 {tclk + 200p} {vdd})
 Venable       enable_src 0 pwl(0 0 {tenable} 0 {tenable + 200p} {vdd})
 Vmode_request mode_request_src 0 {vdd}
 
-* Trapezoidal steps at reltol 1e-3 keep a whole-modulator run within its
-* CPU budget. Gear at 1e-4 takes five times longer for the same count.
-.option method=trap reltol=1e-3
-.tran 1n {tstop} 0 5n
+* Trapezoidal steps at reltol 1e-4 keep a whole-modulator run near its CPU
+* budget. At 1e-3, with gear or trapezoidal steps, the run stops on a step
+* too small.
+* The run starts from a long power-down with every node at 0 V (uic), because
+* the power-down operating point is singular at the slow and fast corners.
+* rshunt gives the gated logic of the clock generator a path to vss.
+.option method=trap reltol=1e-4 rshunt=1e13
+.tran 1n {tstop} 0 5n uic
 
 .control
 save v(dclk) v(dout) v(ready) v(pd)
