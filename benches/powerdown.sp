@@ -56,14 +56,13 @@ Xc_quant  c_vdd_quant 0 c_x2p c_x2n c_phi1 pd c_dout c_doutb quantizer
 Cc_dout c_dout 0 10f
 Cc_dclk c_dclk 0 10f
 
-* Trapezoidal steps at reltol 1e-4 keep a whole-modulator run near its CPU
-* budget. At 1e-3, with gear or trapezoidal steps, the run stops on a step
-* too small.
 * The run starts from a long power-down with every node at 0 V (uic), because
 * the power-down operating point is singular at the slow and fast corners.
-* rshunt gives the gated logic of the clock generator a path to vss.
-.option method=trap reltol=1e-4 rshunt=1e13
-.tran 1n {tstop} 0 5n uic
+* rshunt gives the gated logic of the clock generator a path to vss. Gear
+* steps are used here, because trapezoidal steps stop on a step too small at
+* the fast corner while the supply comes up.
+.option method=gear reltol=2e-4 rshunt=1e13
+.tran 0.5n {tstop} uic
 
 .control
 save i(Vsupply) i(Vbias) i(Vclock) i(Vboot) i(Vnet1) i(Vnet2) i(Vota1) i(Vota2) i(Vquant)
