@@ -79,7 +79,7 @@ Cinp inp 0 0.4p
 Rinn inn_src inn 3k
 Cinn inn 0 0.4p
 
-Xquant vdd_quant 0 inp inn phi1 pd dout doutb quantizer
+Xquant vdd_quant 0 inp inn phi1 0 pd dout doutb quantizer
 Cdout  dout 0 10f
 
 * ============================================================================

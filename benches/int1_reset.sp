@@ -54,7 +54,7 @@ Xint1  vdd 0 vinp vinn x1p x1n vrefp vrefn vcmi vocm ibias1
 + phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator1
 Xint2  vdd 0 x1p x1n x2p x2n vrefp vrefn vcmi vocm ibias2
 + phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator2
-Xquant vdd 0 x2p x2n phi1 pd dout doutb quantizer
+Xquant vdd 0 x2p x2n phi1 rst pd dout doutb quantizer
 Cdout  dout 0 10f
 Cdclk  dclk 0 10f
 

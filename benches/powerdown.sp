@@ -52,7 +52,7 @@ Xc_net2   c_vdd_net2 0 c_bot2p c_bot2n c_sum2p c_sum2n c_x2p c_x2n vrefp vrefn c
 + c_phi1e c_phi2e c_selp c_selpb c_seln c_selnb rst c_rstb int2_network
 Xc_ota2   c_vdd_ota2 0 c_sum2n c_sum2p c_x2p c_x2n c_ibias2 c_vocm c_phi1 c_phi1b c_phi2 c_phi2b pd ota
 
-Xc_quant  c_vdd_quant 0 c_x2p c_x2n c_phi1 pd c_dout c_doutb quantizer
+Xc_quant  c_vdd_quant 0 c_x2p c_x2n c_phi1 rst pd c_dout c_doutb quantizer
 Cc_dout c_dout 0 10f
 Cc_dclk c_dclk 0 10f
 

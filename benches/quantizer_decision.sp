@@ -87,7 +87,7 @@ Xload_p dout_load dout vdd_bench vdd_bench sg13_lv_pmos w=1u   l=0.13u
 Xload_n dout_load dout 0         0         sg13_lv_nmos w=0.5u l=0.13u
 Cdout   dout 0 10f
 
-Xdut vdd 0 inp inn strobe pd dout doutb quantizer
+Xdut vdd 0 inp inn strobe 0 pd dout doutb quantizer
 
 .tran 0.1n {tstop}
 

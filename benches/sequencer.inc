@@ -6,8 +6,10 @@
 * mode_request_src. Drives mode_drive, pd_drive and rst_drive, and gives
 * ready as an analog node.
 
-* threshold at half the supply, 20 ps input delay
-.model seq_inputs adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=20p fall_delay=20p)
+* One threshold at half the supply, 20 ps input delay. A band between two
+* thresholds gives an unknown state on every edge, and Icarus counts both
+* 0 to x and x to 1 as a rising edge, so the sequencer ran at twice the clock.
+.model seq_inputs adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=20p fall_delay=20p)
 
 * standard-cell output edges
 .model seq_outputs dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=150p t_fall=150p)

@@ -19,6 +19,6 @@ Xint1 vdd vss vinp vinn x1p x1n vrefp vrefn vcmi vocm ibias1
 + phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator1
 Xint2 vdd vss x1p x1n x2p x2n vrefp vrefn vcmi vocm ibias2
 + phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator2
-Xquant vdd vss x2p x2n phi1 pd dout doutb quantizer
+Xquant vdd vss x2p x2n phi1 rst pd dout doutb quantizer
 
 .ends isoclocksigma

@@ -2,7 +2,7 @@
 * quantizer.spice    StrongARM comparator with NAND latch
 * ----------------------------------------------------------------------------
 
-.subckt quantizer vdd vss inp inn strobe pd dout doutb
+.subckt quantizer vdd vss inp inn strobe rst pd dout doutb
 
 * ============================================================================
 * Power-down header and supply decoupling
@@ -20,7 +20,13 @@ Xdecap2 vss vddq vss vss sg13_lv_nmos w=10u l=4u ng=2  $ 0.5 pF
 * StrongARM latch
 * ============================================================================
 
-Xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ small drop under both branches
+* No decision while rst is high. Reset shorts the outputs of integrator 2,
+* so the comparator would otherwise regenerate from an exactly balanced
+* input every cycle. The latch then keeps its last state.
+Xrstn_p rstn  rst vddq vdd sg13_lv_pmos w=1u   l=0.13u   $ rst inverted on the gated rail
+Xrstn_n rstn  rst vss  vss sg13_lv_nmos w=0.5u l=0.13u
+Xtail   tail  strobe tailen vss sg13_lv_nmos w=4u l=0.13u ng=2  $ small drop under both branches
+Xtailen tailen rstn  vss    vss sg13_lv_nmos w=8u l=0.13u ng=4  $ twice the tail, so the drop stays small
 
 * The inputs sit at vocm (0.54 V at 1.08 V). A long channel lowers the
 * threshold of this kit's NMOS, which keeps the pair well on at ss and
@@ -94,6 +100,7 @@ Cwire_inn   inn   vss 2f  $ input route from integrator 2
 Cwire_latn  latn  vss 1f
 Cwire_latp  latp  vss 1f
 Cwire_tail  tail  vss 1f
+Cwire_rstn  rstn  vss 1f
 Cwire_dout  dout  vss 3f  $ output route to the block edge
 Cwire_doutb doutb vss 3f
 

@@ -32,8 +32,10 @@ made it.
        the slow corner for the whole reset.
      - Differential reset. Summing nodes are held at vcmi and each output
        pair is shorted, so Ci keeps its common-mode charge.
-     - ``int1_reset`` at the slow corner with clocks running (rows
-       ``reset_tail_margin`` and ``reset_out_cm``).
+     - ``int1_reset`` with clocks running. At the slow corner the OTA1 tail
+       keeps 172 mV over its saturation voltage and the output common mode
+       is 2.4 mV from vocm. At the fast corner integrator 2's common mode is
+       21.4 mV off, which is open.
    * - R2
      - serious
      - Summing nodes, the CMFB control node and the boosted gates touch only
@@ -41,52 +43,57 @@ made it.
        phase margins are taken at a bias point the circuit never has.
      - Bench-only DC paths two decades below crossover, and the operating
        point printed against a transient of the same deck.
-     - ``ota1_loop`` and ``ota2_loop`` (rows ``ota1_op_*`` and ``ota2_op_*``,
-       at most 20 mV).
+     - ``ota1_loop`` and ``ota2_loop``, at most 20 mV. The worst difference
+       is 11.4 mV (OTA1 output common mode, fast corner).
    * - R3
      - serious
      - Minimum-length transmission gates at vocm have a dead band at ss,
        1.08 V and -40 C that swallows most of x1.
      - At least 0.15 V of overdrive for every switch at ss and 1.08 V, at
        -40 C and 85 C. Switches at vocm are longer NMOS or bootstrapped.
-     - ``switch_sweep`` (row ``switch_rc``, R·C at most 5 ns at both ends of
-       the temperature range).
+     - ``switch_sweep`` at both ends of the temperature range. The worst
+       R·C is 3.78 ns and the least overdrive 156 mV, both at the slow
+       corner.
    * - R4
      - serious
      - A track-and-hold bench holding the whole clock generator for 160 µs
        exceeds the run limit and the CI budget.
      - Bench phases through a copy of the clock driver, with breakpoints at
        the sampling edges, about 10 CPU-minutes a corner.
-     - ``tracknhold`` timed at the slow corner, and ``tracknhold_fine`` at a
-       tenth of the tolerance and half the step.
+     - ``tracknhold`` takes 8.5 minutes at the slow corner, with an SFDR of
+       114.9 dB at the fast corner. ``make tracknhold-fine`` moved the SFDR
+       at typ by 0.04 dB (131.81 dB to 131.77 dB).
    * - R5
      - moderate
      - A fixed-count ready passes at every corner whatever the analog does,
        and 16 bench clocks are only 8 outputs in precise mode.
      - 16 outputs are discarded in either mode (16 clocks fast, 32 precise),
        and the wakeup bench counts the 96 outputs after ready.
-     - ``wakeup`` (row ``wakeup_ones``, 56 to 64). The sequencer bench that
-       checks both discard counts is not built yet.
+     - ``wakeup`` (row ``wakeup_ones``, 56 to 64): WAKEUP_FIGURE. The
+       sequencer bench that checks both discard counts is not built yet.
    * - R6
      - moderate
      - A minimum-length comparator pair at vocm decides in 10 ns to 30 ns at
        ss, 1.08 V and -40 C against a 5 ns budget.
      - Long-channel input pair.
-     - ``quantizer_decision`` (row ``quantizer_decision``, at most 5 ns with
-       1 mV of overdrive at vocm).
+     - ``quantizer_decision`` with 1 mV of overdrive at vocm. The decision
+       takes 1.46 ns at the slow corner, with no sign error.
    * - R7
      - moderate
      - Constant-gm overdrives scale as 1/(µR), so devices sized at the slow
        corner leave saturation at ff, 85 C, 1.08 V with bcs passives.
      - Bias resistor on rppd, headroom budgeted at both ends.
-     - The crossing run of the OTA is not built yet and is listed as pending.
+     - ``ota_headroom`` at 1.08 V. The least margin is 72.5 mV at the slow
+       corner, but 16.6 mV at typical and −37.1 mV at the fast corner (the
+       second-stage PMOS), so the row is open.
    * - R8
      - moderate
      - Input buffers ahead of the pd gate and the off width of the clock
        generator leak 1.3 µA to 2.7 µA at the fast corner against 2 µA.
      - pd gate first on clk, two off devices in every power-down path, never
        a long NMOS alone, PMOS header on the clock generator.
-     - ``powerdown`` with a 0 V source in each leaf's supply.
+     - ``powerdown`` with a 0 V source in each leaf's supply: 0.203 µA at
+       the fast corner, of which the OTAs draw 0.125 µA.
    * - R9
      - moderate
      - Whole-modulator runs, mismatch and faults add up to 48 to 74 minutes
@@ -100,8 +107,8 @@ made it.
        slow corner against a 36 ns phase.
      - OTA1 sized for the slow corner's current, second stage at least 2.5
        times the tail.
-     - ``int1_settling`` with the worst phase-2 step, printing slew and
-       settling apart (row ``int1_settling_phase``, at most 36 ns).
+     - ``int1_settling`` with the worst phase-2 step (−340 mV): 14.8 ns of
+       slewing and 22.1 ns to 0.1 % at the slow corner.
 
 2 Second review
 ===============
@@ -125,8 +132,8 @@ Two further cases were found by reading the plan. Both hold for the plan.
        least 10 nF of decoupling, which puts the harmonic near −96 dBc. Every
        whole-modulator bench drives the references that way and prints the
        mean droop. The model's reference term is not built yet.
-     - Row ``vref_droop`` on ``modulator_dc_precise``. Model term listed as
-       pending.
+     - Row ``vref_droop`` on ``modulator_dc_precise``: 122 µV at typical
+       against 200 µV. Model term listed as pending.
    * - 2
      - OTA1 thermal and flicker noise is budgeted at −90 dBc but never enters
        the SNDR model, so a noisy OTA1 would pass the 80 dB row.
@@ -134,11 +141,17 @@ Two further cases were found by reading the plan. Both hold for the plan.
        to 20 kHz out of ``.noise`` (an estimate, because the circuit is
        clocked). The model must add it to its noise. The model is not built
        yet.
-     - Row ``ota1_noise`` (at most 12.6 µV rms, −90 dBc against 0.16 V²).
-       Model term listed as pending.
+     - Row ``ota1_noise`` (at most 12.6 µV rms, −90 dBc against 0.16 V²):
+       9.66 µV rms at the fast corner. Model term listed as pending.
 
 3 CPU time
 ==========
 
-The wall time of one whole ``signoff run`` on 8 cores is recorded here.
+One whole ``signoff run signoff/isoclocksigma.toml`` of the first cut took
+37.6 minutes of wall time and 240 CPU-minutes on 8 cores, against the
+30-minute target and the 200 CPU-minute budget. The whole-modulator runs
+dominate. A fast-mode run takes 12.7 CPU-minutes at typical instead of the
+budgeted 6, and the wakeup bench about 25. The fast-mode bench runs nine
+times (three corners and six mismatch samples), so it alone takes
+115 CPU-minutes. The budget is not met yet.
 

@@ -31,7 +31,7 @@ x2[n+1] = x2[n] + 0.5 x1[n] − 0.25 v[n], so the noise transfer function is
 | bootswitch | circuit/bootswitch.spice | bootstrapped NMOS sampling switch |
 | int1_network | circuit/int1_network.spice | Cs1 = 1 pF, Ci1 = 4 pF, top-plate, DAC and differential reset switches |
 | int2_network | circuit/int2_network.spice | Cs2 = 0.5 pF, Cd2 = 0.25 pF, Ci2 = 1 pF and their switches |
-| quantizer | circuit/quantizer.spice | regenerative comparator with long-channel inputs, SR latch |
+| quantizer | circuit/quantizer.spice | regenerative comparator with long-channel inputs, held while rst is high, SR latch |
 | clockgen | circuit/clockgen.spice | pd gate, divider, mode latch, non-overlapping phases, DAC select |
 | bias | circuit/bias.spice | constant-gm reference on rppd with start-up, vcmi and vocm |
 
@@ -58,7 +58,64 @@ The reference source resistance is limited because Cs1 draws a charge of
 droop is 0.064 % × (1 − u²), which makes a third harmonic near −82 dBc. At
 20 Ω with 10 nF it falls to about −96 dBc.
 
-RESULTS_TABLE
+## 3 Results
+
+Every figure below comes from the schematic (no layout is drawn yet). The
+figures are from one whole `signoff run signoff/isoclocksigma.toml` of the
+first cut, except pd_current, wakeup and wakeup_ones, which are from
+`signoff sim` runs of their benches after the fixes noted in the design
+notes (gear steps in the powerdown bench, one threshold in the sequencer's
+input bridge). Corners are
+typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, −40 C, wcs passives) and fast (ff,
+1.32 V, 85 C, bcs passives). Rows that the specification asks of an extracted
+layout are met only on the schematic so far, and stay open in signoff/pending.
+The results of the specification's rows are listed in this table.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| density_fast, ones of 96 | 56 to 64 | 60 | no result | 60 | open at slow |
+| density_fast_mismatch, 6 samples at typ | 56 to 64 | 60 in each | | | met |
+| density_precise, ones of 96 | 56 to 64 | 60 | | | met |
+| ota1_pm_integration, deg | at least 55 | 73.1 | 75.7 | 68.4 | met on the schematic |
+| ota1_pm_hold, deg | at least 45 | 66.5 | 69.3 | 61.6 | met |
+| ota1_pm_cm, deg | at least 45 | 89.8 | 89.1 | 90.1 | met |
+| ota2_pm, deg | at least 45 | 79.5 | 79.5 | 78.4 | met |
+| ota2_pm_cm, deg | at least 45 | 90.1 | 89.4 | 90.4 | met |
+| bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.056 | met |
+| th_sfdr, dB | at least 84 | 131.8 | 141.1 | 114.9 | met on the schematic |
+| wakeup, µs | at most 3 | WAKE_TYP | WAKE_SLOW | WAKE_FAST | WAKE_STATUS |
+| pd_current, µA | at most 2 | 0.018 | 0.016 | 0.203 | met |
+| power_fast, mW | at most 3.4 | 1.357 | | | met |
+| int1_settling (stretch), ns | at most 30 | 19.0 | 22.1 | 14.6 | met on the schematic |
+| model_sndr_precise, model_sndr_fast, model_agreement | | | | | model not built |
+| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | | | | | not built |
+
+The slow-corner whole-modulator run stops on a step too small after 193 ns
+of reset, while the quantizer resolves an input that the reset holds at
+exactly zero. The results of the project's own rows are listed in this table.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| reset_tail1_margin, reset_tail2_margin, mV | at least 50 | 242, 316 | 172, 222 | 316, 413 | met |
+| reset_out1_cm, reset_out2_cm, mV | at most 20 | 7.6, 13.3 | 2.4, 5.5 | 13.4, 21.4 | open at fast (integrator 2) |
+| ota1_op_out, ota1_op_sum, ota1_op_boost, mV | at most 20 | 8.1, 0.7, 0.3 | 7.8, 0.3, 0.0 | 11.4, 2.3, 10.7 | met |
+| ota2_op_out, ota2_op_sum, ota2_op_boost, mV | at most 20 | 6.7, 1.0, 0.3 | 8.5, 0.7, 0.0 | 8.2, 2.4, 10.7 | met |
+| ota1_noise, µV rms (an estimate from .noise) | at most 12.6 | 9.13 | 8.25 | 9.66 | met |
+| ota_headroom at 1.08 V, mV | at least 50 | 16.6 | 72.5 | −37.1 | open at typ and fast |
+| switch_rc, ns | at most 5 | 2.08 | 3.78 | 1.96 | met |
+| switch_overdrive, mV | at least 150 | 213 | 156 | 255 | met |
+| quantizer_decision, ns | at most 5 | 0.72 | 1.46 | 0.50 | met |
+| quantizer_sign, errors | 0 | 0 | 0 | 0 | met |
+| int1_settling_phase, ns | at most 36 | 19.0 | 22.1 | 14.6 | met |
+| clock gaps, ns | 1 to 3 | 1.70 to 1.83 | 2.59 to 2.78 | 1.26 to 1.37 | met |
+| clock early leads, ns | 0.5 to 1.5 | 0.87 to 0.98 | 1.25 to 1.29 | 0.67 to 0.81 | met |
+| wakeup_ones, of 96 after ready | 56 to 64 | WONES_TYP | WONES_SLOW | WONES_FAST | WONES_STATUS |
+| vref_droop, µV, precise mode | at most 200 | 122 | | | met |
+
+The track-and-hold tolerance rerun (`make tracknhold-fine CORNER=typ`, a
+tenth of the tolerance and half the step) gave 131.77 dB against 131.81 dB
+at typ, which is a shift of 0.04 dB. It was run once by `signoff sim` and is
+not part of CI.
 
 ## 4 Running
 

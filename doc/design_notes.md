@@ -90,3 +90,31 @@ runs are schematic runs made with `signoff sim` at the corner named.
 
 1. **Gear steps at reltol 1e-4 took 150 s for 18 clocks**, so a fast-mode run
    of 128 clocks would take about 18 minutes against a 6-minute budget.
+2. **At reltol 1e-3 the run stopped on a step too small** with gear and with
+   trapezoidal steps, at random times between 0.4 µs and 5.7 µs. The
+   whole-modulator decks use trapezoidal steps at 1e-4 with a 5 ns step
+   limit, which takes 12.7 minutes for a fast-mode run at typical.
+3. **The slow-corner fast-mode run stopped on a step too small at 193 ns**,
+   while the quantizer regenerated from an input that the reset holds at
+   exactly zero. A 2 fF imbalance in a scratch copy let the same run pass
+   the whole reset, which confirmed the cause. The quantizer now takes rst
+   and switches its tail off while rst is high, so it never resolves a
+   balanced input and keeps its last decision through reset.
+4. **Integrator 2's top plates and Cd2 bottom plates swing to −0.46 V and
+   −0.61 V** in the first clocks after the start, while the top plates float
+   between phi2e and phi1e and the long vocm switches inject their channel
+   charge. The junctions of the top-plate switches are then forward biased.
+   This is open, and dummy switches or a smaller vocm switch are the
+   candidates.
+5. **The power-down operating point failed at the fast corner.** The
+   power-down benches now start from 0 V on every node (uic), and the
+   powerdown bench uses gear steps, because trapezoidal steps stopped on a
+   step too small at 254 ns while the supply came up.
+6. **The settling measure took the end of the phase before its start**,
+   because it searched for the fall of phi2e from the release of rst. It now
+   searches from the rise.
+7. **The sequencer in d_cosim ran at twice the clock.** The input bridge had
+   a band between two thresholds, which gives an unknown state on every
+   edge, and Icarus takes both 0 to x and x to 1 as a rising edge. ready then
+   came 16 clocks after the release of pd instead of 32. The bridge now has
+   one threshold at half the supply.
