@@ -24,8 +24,10 @@ Vrst  rst_drive 0 pwl(0 {vdd} {trst} {vdd} {trst + 200p} 0)
 
 * Trapezoidal steps at reltol 1e-4 keep a whole-modulator run near its CPU
 * budget. At 1e-3, with gear or trapezoidal steps, the run stops on a step
-* too small.
-.option method=trap reltol=1e-4
+* too small. rshunt (0.1 pA per volt on each node) lets the slow-corner run
+* through a quantizer decision on a nearly balanced input, where it stopped
+* at 9.8 us without it.
+.option method=trap reltol=1e-4 rshunt=1e13
 .tran 1n {tstop} 0 5n
 
 .control

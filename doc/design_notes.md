@@ -99,7 +99,10 @@ runs are schematic runs made with `signoff sim` at the corner named.
    exactly zero. A 2 fF imbalance in a scratch copy let the same run pass
    the whole reset, which confirmed the cause. The quantizer now takes rst
    and switches its tail off while rst is high, so it never resolves a
-   balanced input and keeps its last decision through reset.
+   balanced input and keeps its last decision through reset. The run then
+   stopped at 9.8 µs, on a decision in normal operation. With rshunt at
+   1e13 Ω (0.1 pA per volt on each node) it completes at the slow corner
+   with 60 ones of 96.
 4. **Integrator 2's top plates and Cd2 bottom plates swing to −0.46 V and
    −0.61 V** in the first clocks after the start, while the top plates float
    between phi2e and phi1e and the long vocm switches inject their channel
