@@ -34,8 +34,8 @@ made it.
        pair is shorted, so Ci keeps its common-mode charge.
      - ``int1_reset`` with clocks running. At the slow corner the OTA1 tail
        keeps 172 mV over its saturation voltage and the output common mode
-       is 2.4 mV from vocm. At the fast corner integrator 2's common mode is
-       21.4 mV off, which is open.
+       is 13.1 mV from vocm. At the fast corner integrator 2's common mode is
+       22.4 mV off, which is open.
    * - R2
      - serious
      - Summing nodes, the CMFB control node and the boosted gates touch only
@@ -69,7 +69,8 @@ made it.
        and 16 bench clocks are only 8 outputs in precise mode.
      - 16 outputs are discarded in either mode (16 clocks fast, 32 precise),
        and the wakeup bench counts the 96 outputs after ready.
-     - ``wakeup`` (row ``wakeup_ones``, 56 to 64): WAKEUP_FIGURE. The
+     - ``wakeup`` (row ``wakeup_ones``, 56 to 64): 60 ones after ready at
+       every corner, with ready 2.50 µs after the release of pd. The
        sequencer bench that checks both discard counts is not built yet.
    * - R6
      - moderate
@@ -77,7 +78,7 @@ made it.
        ss, 1.08 V and -40 C against a 5 ns budget.
      - Long-channel input pair.
      - ``quantizer_decision`` with 1 mV of overdrive at vocm. The decision
-       takes 1.46 ns at the slow corner, with no sign error.
+       takes 1.49 ns at the slow corner, with no sign error.
    * - R7
      - moderate
      - Constant-gm overdrives scale as 1/(µR), so devices sized at the slow
@@ -147,11 +148,10 @@ Two further cases were found by reading the plan. Both hold for the plan.
 3 CPU time
 ==========
 
-One whole ``signoff run signoff/isoclocksigma.toml`` of the first cut took
-37.6 minutes of wall time and 240 CPU-minutes on 8 cores, against the
-30-minute target and the 200 CPU-minute budget. The whole-modulator runs
-dominate. A fast-mode run takes 12.7 CPU-minutes at typical instead of the
-budgeted 6, and the wakeup bench about 25. The fast-mode bench runs nine
-times (three corners and six mismatch samples), so it alone takes
-115 CPU-minutes. The budget is not met yet.
-
+One whole ``signoff run signoff/isoclocksigma.toml``, made by ``.ci/run`` on
+a clean clone, took 36.6 minutes of wall time and 247 CPU-minutes on 8
+cores, against the 30-minute target and the 200 CPU-minute budget. The
+whole-modulator runs dominate. A fast-mode run takes about 12 CPU-minutes
+at typical instead of the budgeted 6, and the wakeup bench about 25. The
+fast-mode bench runs nine times (three corners and six mismatch samples),
+so it alone takes about 115 CPU-minutes. The budget is not met yet.

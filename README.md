@@ -60,20 +60,18 @@ droop is 0.064 % × (1 − u²), which makes a third harmonic near −82 dBc. At
 
 ## 3 Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The
-figures are from one whole `signoff run signoff/isoclocksigma.toml` of the
-first cut, except pd_current, wakeup and wakeup_ones, which are from
-`signoff sim` runs of their benches after the fixes noted in the design
-notes (gear steps in the powerdown bench, one threshold in the sequencer's
-input bridge). Corners are
-typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, −40 C, wcs passives) and fast (ff,
-1.32 V, 85 C, bcs passives). Rows that the specification asks of an extracted
-layout are met only on the schematic so far, and stay open in signoff/pending.
-The results of the specification's rows are listed in this table.
+Every figure below comes from the schematic, because no layout is drawn
+yet. All are from one whole `signoff run signoff/isoclocksigma.toml`, made by
+`.ci/run` on a clean clone of this revision (SIGNOFF OPEN, 36.6 minutes of
+wall time). Corners are typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, −40 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives). Rows that the
+specification asks of an extracted layout are met only on the schematic so
+far, and the layout stays open in signoff/pending. The results of the
+specification's rows are listed in this table.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| density_fast, ones of 96 | 56 to 64 | 60 | no result | 60 | open at slow |
+| density_fast, ones of 96 | 56 to 64 | 60 | 60 | 60 | met |
 | density_fast_mismatch, 6 samples at typ | 56 to 64 | 60 in each | | | met |
 | density_precise, ones of 96 | 56 to 64 | 60 | | | met |
 | ota1_pm_integration, deg | at least 55 | 73.1 | 75.7 | 68.4 | met on the schematic |
@@ -83,39 +81,38 @@ The results of the specification's rows are listed in this table.
 | ota2_pm_cm, deg | at least 45 | 90.1 | 89.4 | 90.4 | met |
 | bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.056 | met |
 | th_sfdr, dB | at least 84 | 131.8 | 141.1 | 114.9 | met on the schematic |
-| wakeup, µs | at most 3 | WAKE_TYP | WAKE_SLOW | WAKE_FAST | WAKE_STATUS |
+| wakeup, µs | at most 3 | 2.50 | 2.50 | 2.50 | met |
 | pd_current, µA | at most 2 | 0.018 | 0.016 | 0.203 | met |
 | power_fast, mW | at most 3.4 | 1.357 | | | met |
 | int1_settling (stretch), ns | at most 30 | 19.0 | 22.1 | 14.6 | met on the schematic |
 | model_sndr_precise, model_sndr_fast, model_agreement | | | | | model not built |
 | sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | | | | | not built |
 
-The slow-corner whole-modulator run stops on a step too small after 193 ns
-of reset, while the quantizer resolves an input that the reset holds at
-exactly zero. The results of the project's own rows are listed in this table.
+The results of the project's own rows are listed in this table.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| reset_tail1_margin, reset_tail2_margin, mV | at least 50 | 242, 316 | 172, 222 | 316, 413 | met |
-| reset_out1_cm, reset_out2_cm, mV | at most 20 | 7.6, 13.3 | 2.4, 5.5 | 13.4, 21.4 | open at fast (integrator 2) |
+| reset_tail1_margin, reset_tail2_margin, mV | at least 50 | 242, 318 | 172, 228 | 316, 412 | met |
+| reset_out1_cm, reset_out2_cm, mV | at most 20 | 11.6, 16.0 | 13.1, 11.4 | 14.7, 22.4 | open at fast (integrator 2) |
 | ota1_op_out, ota1_op_sum, ota1_op_boost, mV | at most 20 | 8.1, 0.7, 0.3 | 7.8, 0.3, 0.0 | 11.4, 2.3, 10.7 | met |
 | ota2_op_out, ota2_op_sum, ota2_op_boost, mV | at most 20 | 6.7, 1.0, 0.3 | 8.5, 0.7, 0.0 | 8.2, 2.4, 10.7 | met |
-| ota1_noise, µV rms (an estimate from .noise) | at most 12.6 | 9.13 | 8.25 | 9.66 | met |
+| ota1_noise, µV rms (an estimate from .noise) | at most 12.6 | 9.13 | 8.26 | 9.66 | met |
 | ota_headroom at 1.08 V, mV | at least 50 | 16.6 | 72.5 | −37.1 | open at typ and fast |
 | switch_rc, ns | at most 5 | 2.08 | 3.78 | 1.96 | met |
 | switch_overdrive, mV | at least 150 | 213 | 156 | 255 | met |
-| quantizer_decision, ns | at most 5 | 0.72 | 1.46 | 0.50 | met |
+| quantizer_decision, ns | at most 5 | 0.74 | 1.49 | 0.51 | met |
 | quantizer_sign, errors | 0 | 0 | 0 | 0 | met |
 | int1_settling_phase, ns | at most 36 | 19.0 | 22.1 | 14.6 | met |
-| clock gaps, ns | 1 to 3 | 1.70 to 1.83 | 2.59 to 2.78 | 1.26 to 1.37 | met |
-| clock early leads, ns | 0.5 to 1.5 | 0.87 to 0.98 | 1.25 to 1.29 | 0.67 to 0.81 | met |
-| wakeup_ones, of 96 after ready | 56 to 64 | WONES_TYP | WONES_SLOW | WONES_FAST | WONES_STATUS |
+| clock_gap12, clock_gap21, clock_gap_max, ns | 1 to 3 | 1.83, 1.70, 1.83 | 2.78, 2.59, 2.78 | 1.37, 1.26, 1.37 | met |
+| clock_lead1, clock_lead2, clock_lead_max, ns | 0.5 to 1.5 | 0.87, 0.98, 0.98 | 1.29, 1.26, 1.29 | 0.67, 0.81, 0.81 | met |
+| dout_setup, ns | at least 0 | 38.6 | 38.2 | 38.7 | met |
+| wakeup_ones, of 96 after ready | 56 to 64 | 60 | 60 | 60 | met |
 | vref_droop, µV, precise mode | at most 200 | 122 | | | met |
 
 The track-and-hold tolerance rerun (`make tracknhold-fine CORNER=typ`, a
 tenth of the tolerance and half the step) gave 131.77 dB against 131.81 dB
-at typ, which is a shift of 0.04 dB. It was run once by `signoff sim` and is
-not part of CI.
+at typ, a shift of 0.04 dB. It was run once by `signoff sim`, before the
+last changes to other blocks, and is not part of CI.
 
 ## 4 Running
 

@@ -40,9 +40,9 @@ runs are schematic runs made with `signoff sim` at the corner named.
 10. **The noise figure read 13.6 µV rms** because gate-leakage shot noise was
     referred through the 10 MΩ bench path. The noise run now drives the
     summing nodes through a noiseless resistor equal to T/Cs1.
-11. **OTA1 headroom at ff, 85 C and 1.08 V with bcs passives is −38.9 mV**
-    against 50 mV, at the second-stage PMOS source (VDS 0.235 V, vdss
-    0.274 V). Widening every mirror device in proportion reached +20 mV in a
+11. **OTA1 headroom at ff, 85 C and 1.08 V with bcs passives is −37.1 mV**
+    against 50 mV in the CI run, at the second-stage PMOS source (VDS
+    0.235 V, vdss 0.274 V in a scratch run). Widening every mirror device in proportion reached +20 mV in a
     scratch run. The row stays open.
 12. **vocm and vcmi were kicked by up to 0.18 V** by the channel charge of
     integrator 2's long vocm switches into a 15 kΩ, 2 pF divider. The string
