@@ -13,8 +13,8 @@ The plan was reviewed before design work by working concrete cases through it
 by arithmetic. Every finding below was accepted and the plan was changed. No
 limit of the specification was eased. The table gives each failing case, its
 severity, the fix and the run that covers it. Figures are from the schematic
-at the corner named, and each names the ``signoff sim`` or ``signoff run`` that
-made it.
+at the corner named, from the whole ``signoff run`` made by ``.ci/run`` unless
+a ``signoff sim`` run is named.
 
 .. list-table::
    :header-rows: 1
@@ -60,9 +60,11 @@ made it.
        exceeds the run limit and the CI budget.
      - Bench phases through a copy of the clock driver, with breakpoints at
        the sampling edges, about 10 CPU-minutes a corner.
-     - ``tracknhold`` takes 8.5 minutes at the slow corner, with an SFDR of
-       114.9 dB at the fast corner. ``make tracknhold-fine`` moved the SFDR
-       at typ by 0.04 dB (131.81 dB to 131.77 dB).
+     - ``tracknhold`` took 8.5 minutes at the slow corner in a ``signoff sim``
+       run, and gives an SFDR of 114.9 dB at the fast corner in the CI run.
+       ``make tracknhold-fine`` moved the SFDR at typ by 0.04 dB (131.81 dB
+       to 131.77 dB, ``signoff sim``, before the last changes to other
+       blocks).
    * - R5
      - moderate
      - A fixed-count ready passes at every corner whatever the analog does,

@@ -14,6 +14,8 @@ import sys
 
 import numpy as np
 
+import run_folder
+
 REQUIRED = ("time", "v(dclk)", "v(dout)")
 
 
@@ -116,13 +118,11 @@ def main(argv=None):
     parser.add_argument("--name", default="ones")
     args = parser.parse_args(argv)
 
-    path = args.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("ones.py: no --file and no SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "dout.txt")
+    try:
+        path = run_folder.record_path(args.file, "dout.txt")
+    except run_folder.NoFolder as error:
+        print(f"ones.py: {error}", file=sys.stderr)
+        return 2
     vdd = args.vdd
     if vdd is None:
         try:

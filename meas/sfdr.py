@@ -15,6 +15,8 @@ import sys
 
 import numpy as np
 
+import run_folder
+
 
 class MeasureError(Exception):
     pass
@@ -96,13 +98,11 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=3, help="signal cycles in the record")
     args = parser.parse_args(argv)
 
-    path = args.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("sfdr.py: no --file and no SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "held.txt")
+    try:
+        path = run_folder.record_path(args.file, "held.txt")
+    except run_folder.NoFolder as error:
+        print(f"sfdr.py: {error}", file=sys.stderr)
+        return 2
 
     try:
         samples = read_samples(path, args.count)

@@ -150,3 +150,19 @@ def test_no_supply_fails(tmp_path):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
     result = subprocess.run([sys.executable, SCRIPT, "--file", str(path)], capture_output=True, text=True, env=env)
     assert result.returncode != 0
+
+
+def test_reads_run_folder(tmp_path):
+    write(tmp_path / "dout.txt", waves(bitstream(58)))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stderr
+    assert "ones = 58" in result.stdout
+
+
+def test_no_folder_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env["SIGNOFF_VDD"] = str(VDD)
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr

@@ -134,18 +134,18 @@ def test_too_few_samples_fails(tmp_path):
     assert "1000 samples" in result.stderr
 
 
-def test_nan_fails(tmp_path):
-    data = record()
+def put_nan(data):
     data[500, 1] = np.nan
-    path = tmp_path / "held.txt"
-    write(path, data)
-    result, _ = run(path)
-    assert result.returncode != 0
 
 
-def test_uneven_times_fail(tmp_path):
-    data = record()
+def shift_times(data):
     data[600:, 0] += PERIOD / 2
+
+
+@pytest.mark.parametrize("damage", [put_nan, shift_times], ids=["nan", "uneven_times"])
+def test_damaged_record_fails(tmp_path, damage):
+    data = record()
+    damage(data)
     path = tmp_path / "held.txt"
     write(path, data)
     result, _ = run(path)

@@ -5,7 +5,9 @@
 # isoclocksigma design notes
 
 Each entry is a failure met while designing, with its cause and its fix. All
-runs are schematic runs made with `signoff sim` at the corner named.
+runs are of the schematic. They were made with `signoff sim` at the corner
+named, except where an entry says scratch run, which is ngspice on a copy of
+a deck as signoff wrote it, with one option or part changed.
 
 ## 1 OTA and bias
 
@@ -88,12 +90,14 @@ runs are schematic runs made with `signoff sim` at the corner named.
 
 ## 4 Whole modulator
 
-1. **Gear steps at reltol 1e-4 took 150 s for 18 clocks**, so a fast-mode run
+1. **Gear steps at reltol 1e-4 took 150 s for 18 clocks** in a scratch run at
+   typical, so a fast-mode run
    of 128 clocks would take about 18 minutes against a 6-minute budget.
 2. **At reltol 1e-3 the run stopped on a step too small** with gear and with
    trapezoidal steps, at random times between 0.4 µs and 5.7 µs. The
    whole-modulator decks use trapezoidal steps at 1e-4 with a 5 ns step
-   limit, which takes 12.7 minutes for a fast-mode run at typical.
+   limit, which took 12.7 minutes for a fast-mode run at typical in a
+   scratch run.
 3. **The slow-corner fast-mode run stopped on a step too small at 193 ns**,
    while the quantizer regenerated from an input that the reset holds at
    exactly zero. A 2 fF imbalance in a scratch copy let the same run pass
@@ -121,3 +125,6 @@ runs are schematic runs made with `signoff sim` at the corner named.
    edge, and Icarus takes both 0 to x and x to 1 as a rising edge. ready then
    came 16 clocks after the release of pd instead of 32. The bridge now has
    one threshold at half the supply.
+8. **The reference-droop measure gave no figure**, because ngspice's `meas
+   avg` does not take a differential `v(vrefp, vrefn)`. The decks now form
+   the difference with `let` first.
