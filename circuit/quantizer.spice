@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* quantizer.spice    StrongARM comparator with NAND latch
+* quantizer.spice    StrongARM comparator, gated sets, NAND latch
 * ----------------------------------------------------------------------------
 
 .subckt quantizer vdd vss inp inn strobe rst pd dout doutb
@@ -22,7 +22,7 @@ Xdecap2 vss vddq vss vss sg13_lv_nmos w=10u l=4u ng=2  $ 0.5 pF
 
 * No decision while rst is high. Reset shorts the outputs of integrator 2,
 * so the comparator would otherwise regenerate from an exactly balanced
-* input every cycle. The latch then keeps its last state.
+* input every cycle.
 Xrstn_p rstn  rst vddq vdd sg13_lv_pmos w=1u   l=0.13u   $ rst inverted on the gated rail
 Xrstn_n rstn  rst vss  vss sg13_lv_nmos w=0.5u l=0.13u
 Xtail   tail  strobe tailen vss sg13_lv_nmos w=4u l=0.13u ng=2  $ small drop under both branches
@@ -48,35 +48,57 @@ Xrst_din  din_n strobe vddq vdd sg13_lv_pmos w=1u l=0.13u
 Xrst_dip  din_p strobe vddq vdd sg13_lv_pmos w=1u l=0.13u
 
 * ============================================================================
-* Output stage of the comparator
+* Decision gate
 * ============================================================================
 
-* Both inverters sit in the same state during reset, so the comparator
-* sees equal loads whatever the last decision was. Driving the NAND latch
-* directly gave a state-dependent load and more than 1 mV of hysteresis.
-Xsn1_p setn1 latn vddq vdd sg13_lv_pmos w=1u   l=0.13u  $ minimum load on the latch nodes
-Xsn1_n setn1 latn vss  vss sg13_lv_nmos w=0.5u l=0.13u
-Xsp1_p setp1 latp vddq vdd sg13_lv_pmos w=1u   l=0.13u
-Xsp1_n setp1 latp vss  vss sg13_lv_nmos w=0.5u l=0.13u
+* A set is asserted only while its own node is low and the other node is
+* high. On a slow decision both nodes first fall together and assert
+* neither set. A comparator that stays balanced through phi1 (metastable
+* near 0.6 V) asserts none either, and dout keeps the last decision, which
+* is the tie-break at an exactly zero input.
 
-Xsn2_p setn setn1 vddq vdd sg13_lv_pmos w=2u l=0.13u  $ sets the latch in one gate delay
-Xsn2_n setn setn1 vss  vss sg13_lv_nmos w=1u l=0.13u
-Xsp2_p setp setp1 vddq vdd sg13_lv_pmos w=2u l=0.13u
-Xsp2_n setp setp1 vss  vss sg13_lv_nmos w=1u l=0.13u
+* A weak pull-up and a longer NMOS, whose threshold is lower, put the
+* inverter threshold near 0.44 V at ss, below the 0.53 V metastable level.
+Xlown_p lown latn vddq vdd sg13_lv_pmos w=0.3u l=0.13u
+Xlown_n lown latn vss  vss sg13_lv_nmos w=1u   l=0.3u
+Xlowp_p lowp latp vddq vdd sg13_lv_pmos w=0.3u l=0.13u
+Xlowp_n lowp latp vss  vss sg13_lv_nmos w=1u   l=0.3u
+
+* The other node drives a strong PMOS and a weak NMOS, so its threshold
+* sits above that of the inverters (0.57 V against 0.44 V at ss). That
+* NMOS is placed at the bottom of the stack, so it empties the inner node
+* in every reset. On top it left the node holding the last decision, a
+* hysteresis of 10 uV to 15 uV.
+Xsetn_p1 setn   lown vddq   vdd sg13_lv_pmos w=2u   l=0.13u
+Xsetn_p2 setn   latp vddq   vdd sg13_lv_pmos w=2u   l=0.13u
+Xsetn_n1 setn   lown setn_m vss sg13_lv_nmos w=0.5u l=0.13u
+Xsetn_n2 setn_m latp vss    vss sg13_lv_nmos w=0.5u l=0.13u
+
+Xsetp_p1 setp   lowp vddq   vdd sg13_lv_pmos w=2u   l=0.13u
+Xsetp_p2 setp   latn vddq   vdd sg13_lv_pmos w=2u   l=0.13u
+Xsetp_n1 setp   lowp setp_m vss sg13_lv_nmos w=0.5u l=0.13u
+Xsetp_n2 setp_m latn vss    vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ============================================================================
 * NAND latch, holds the decision while the comparator resets
 * ============================================================================
 
-Xq_p1 q   setn vddq vdd sg13_lv_pmos w=1u l=0.13u  $ series 1 um NMOS pair, equal edges
-Xq_p2 q   qb   vddq vdd sg13_lv_pmos w=1u l=0.13u
-Xq_n1 q   setn q_m  vss sg13_lv_nmos w=1u l=0.13u
-Xq_n2 q_m qb   vss  vss sg13_lv_nmos w=1u l=0.13u
+* Cleared to dout low while rst is high, so it never starts balanced after
+* power-down. The q side carries dummies of the clear devices so both sides
+* load the sets alike.
+Xq_p1 q    setn vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xq_p2 q    qb   vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xq_n1 q    setn q_m1 vss sg13_lv_nmos w=1u l=0.13u
+Xq_n2 q_m1 qb   q_m2 vss sg13_lv_nmos w=1u l=0.13u
+Xq_n3 q_m2 vddq vss  vss sg13_lv_nmos w=1u l=0.13u  $ dummy, always on
+Xq_p3 q    vddq vddq vdd sg13_lv_pmos w=1u l=0.13u  $ dummy, always off
 
-Xqb_p1 qb   setp vddq vdd sg13_lv_pmos w=1u l=0.13u
-Xqb_p2 qb   q    vddq vdd sg13_lv_pmos w=1u l=0.13u
-Xqb_n1 qb   setp qb_m vss sg13_lv_nmos w=1u l=0.13u
-Xqb_n2 qb_m q    vss  vss sg13_lv_nmos w=1u l=0.13u
+Xqb_p1 qb    setp vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xqb_p2 qb    q    vddq vdd sg13_lv_pmos w=1u l=0.13u
+Xqb_n1 qb    setp qb_m1 vss sg13_lv_nmos w=1u l=0.13u
+Xqb_n2 qb_m1 q    qb_m2 vss sg13_lv_nmos w=1u l=0.13u
+Xqb_n3 qb_m2 rstn vss   vss sg13_lv_nmos w=1u l=0.13u
+Xqb_p3 qb    rstn vddq  vdd sg13_lv_pmos w=1u l=0.13u
 
 * ============================================================================
 * Output buffers
