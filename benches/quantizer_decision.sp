@@ -239,7 +239,8 @@ echo "active_ua = $&active_ua"
 
 * Decision 1 is at the trip point, 2 to 10 are the sign sequence at 1 mV
 * about it, 11 and 15 are at exactly zero, 12 to 14 are 10 uV about the
-* trip point, and 16 and 17 fall in reset.
+* trip point, and 16 and 17 fall in reset. kind is 1 in reset, 2 for a
+* checked sign, 3 for an unchecked one and 4 within 10 uV of the trip point.
 compose expect values 0 0 1 0 1 0 1 1 0 0 1 0 0 0 0 0 0 0
 compose kind   values 0 3 2 2 2 2 2 2 2 2 2 3 4 4 4 3 1 1
 let undecided    = $undecided
