@@ -215,6 +215,11 @@ echo "pd_leak_na = $&pd_na"
 
 let gap_max  = 0
 let lead_max = 0
+let gap12_all = 1
+let gap21_all = 1
+let lead1_all = 1
+let lead2_all = 1
+let setup_all = 1
 let mode = 0
 while mode lt 2
   if mode eq 0
@@ -274,6 +279,23 @@ while mode lt 2
     let k = k + 1
   end
 
+  * worse of both modes
+  if gap12_min lt gap12_all
+    let gap12_all = gap12_min
+  end
+  if gap21_min lt gap21_all
+    let gap21_all = gap21_min
+  end
+  if lead1_min lt lead1_all
+    let lead1_all = lead1_min
+  end
+  if lead2_min lt lead2_all
+    let lead2_all = lead2_min
+  end
+  if setup_min lt setup_all
+    let setup_all = setup_min
+  end
+
   let high1_ns = high1 * 1e9
   let high2_ns = high2 * 1e9
   let gap12_ns = gap12_min * 1e9
@@ -282,13 +304,13 @@ while mode lt 2
   let lead2_ns = lead2_min * 1e9
   let setup_ns = setup_min * 1e9
   if mode eq 0
-    echo "phi1_high_ns = $&high1_ns"
-    echo "phi2_high_ns = $&high2_ns"
-    echo "gap12_ns = $&gap12_ns"
-    echo "gap21_ns = $&gap21_ns"
-    echo "early_lead1_ns = $&lead1_ns"
-    echo "early_lead2_ns = $&lead2_ns"
-    echo "dout_setup_ns = $&setup_ns"
+    echo "fast_phi1_high_ns = $&high1_ns"
+    echo "fast_phi2_high_ns = $&high2_ns"
+    echo "fast_gap12_ns = $&gap12_ns"
+    echo "fast_gap21_ns = $&gap21_ns"
+    echo "fast_early_lead1_ns = $&lead1_ns"
+    echo "fast_early_lead2_ns = $&lead2_ns"
+    echo "fast_dout_setup_ns = $&setup_ns"
 
     * supply current over the same cycles
     let t_to = t_win + 4 * tclk
@@ -307,8 +329,18 @@ while mode lt 2
   let mode = mode + 1
 end
 
+let gap12_ns    = gap12_all * 1e9
+let gap21_ns    = gap21_all * 1e9
+let lead1_ns    = lead1_all * 1e9
+let lead2_ns    = lead2_all * 1e9
+let setup_ns    = setup_all * 1e9
 let gap_max_ns  = gap_max * 1e9
 let lead_max_ns = lead_max * 1e9
+echo "gap12_ns = $&gap12_ns"
+echo "gap21_ns = $&gap21_ns"
+echo "early_lead1_ns = $&lead1_ns"
+echo "early_lead2_ns = $&lead2_ns"
+echo "dout_setup_ns = $&setup_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "early_lead_max_ns = $&lead_max_ns"
 .endc
