@@ -144,9 +144,9 @@ Xl_phi1b_15 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
 Xl_phi1b_16 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
 Cr_phi1b    phi1b 0 40f
 
-* phi2, Cs2 bottom plates to vocm and CMFB transfer
-Xl_phi2_1  vocm phi2 vocm 0 sg13_lv_nmos w=12u l=5u ng=2
-Xl_phi2_2  vocm phi2 vocm 0 sg13_lv_nmos w=12u l=5u ng=2
+* phi2, the vocm switch's gate control and CMFB transfer
+Xl_phi2_1  vdd  phi2 vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
+Xl_phi2_2  0    phi2 0    0   sg13_lv_nmos w=0.5u l=0.13u
 Xl_phi2_3  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
 Xl_phi2_4  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
 Xl_phi2_5  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
@@ -157,7 +157,9 @@ Xl_phi2_9  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
 Xl_phi2_10 vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
 Cr_phi2    phi2 0 40f
 
-* phi2b, CMFB PMOS halves
+* phi2b, the vocm switch's gate and plate discharge, CMFB PMOS halves
+Xl_phi2b_9  0 phi2b 0 0 sg13_lv_nmos w=1u   l=0.13u
+Xl_phi2b_10 0 phi2b 0 0 sg13_lv_nmos w=0.5u l=0.13u
 Xl_phi2b_1 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
 Xl_phi2b_2 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
 Xl_phi2b_3 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u

@@ -11,7 +11,6 @@
 .param trst     = {12 * tclk + 2n}
 .param tstop    = {trst + 2.5 * tclk}
 .csparam half   = {vdd / 2}
-.csparam trst_s = {trst}
 
 * ============================================================================
 * Bench sources
@@ -60,31 +59,65 @@ Cdclk  dclk 0 10f
 .tran 0.05n {tstop}
 
 .control
-save v(x1p) v(x1n) v(phi2e) v(phi2)
-run
+save v(x1p) v(x1n) v(phi2e)
 
-* first integration phase after reset
-meas tran t_start when v(phi2e)=$&half rise=1 td=$&trst_s
+* ============================================================================
+* Reference, the same step with a phase four times as long
+* ============================================================================
+
+alterparam tclk = 312.5n
+reset
+run
+let trst_long = 12 * 312.5n + 2n
+meas tran t_start_long when v(phi2e)=$&half rise=1 td=$&trst_long
+meas tran t_end_long   when v(phi2e)=$&half fall=1 td=$&t_start_long
+let t_ref = t_end_long - 0.1n
+let x1_long = v(x1p) - v(x1n)
+meas tran x1_reference find x1_long at=$&t_ref
+meas tran x1_begin_long find x1_long at=$&t_start_long
+
+* ============================================================================
+* Step at the real clock
+* ============================================================================
+
+alterparam tclk = 78.125n
+reset
+run
+let trst_real = 12 * 78.125n + 2n
+meas tran t_start when v(phi2e)=$&half rise=1 td=$&trst_real
 meas tran t_end   when v(phi2e)=$&half fall=1 td=$&t_start
-let t_final = t_end - 0.1n
 let x1 = v(x1p) - v(x1n)
 meas tran x1_begin find x1 at=$&t_start
-meas tran x1_final find x1 at=$&t_final
-let step   = x1_final - x1_begin
+meas tran x1_end   find x1 at=$&t_end
+let step   = x1_reference - x1_begin
 let tol    = abs(step) * 1e-3
 let tol_sl = abs(step) * 5e-2
 let before = time lt t_end
-let err    = abs(x1 - x1_final) * before
+let err    = abs(x1 - x1_reference) * before
+let err_end = abs(x1_end - x1_reference)
 
-meas tran t_slewed  when err=$&tol_sl cross=1 td=$&t_start
-meas tran t_settled when err=$&tol cross=LAST
-let slew   = (t_slewed - t_start) * 1e9
-let settle = (t_settled - t_start) * 1e9
-let step_mv = step * 1e3
+meas tran t_slewed when err=$&tol_sl cross=1 td=$&t_start
 let phase_ns = (t_end - t_start) * 1e9
+let slew     = (t_slewed - t_start) * 1e9
+
+* Settled inside the phase: the last exit from the 0.1% band. Still outside
+* it at the end of the phase: a single pole fitted to the end error gives
+* the time to 0.1%, which is longer than the phase.
+if err_end lt tol
+  meas tran t_settled when err=$&tol cross=LAST
+  let settle = (t_settled - t_start) * 1e9
+else
+  let settle = phase_ns * log(1e3) / log(abs(step) / err_end)
+end
+
+let step_mv       = step * 1e3
+let start_diff_mv = (x1_begin - x1_begin_long) * 1e3
+let end_error_pct = err_end / abs(step) * 100
 echo "step_mv = $&step_mv"
+echo "start_difference_mv = $&start_diff_mv"
 echo "phase2_ns = $&phase_ns"
 echo "slew_ns = $&slew"
+echo "end_error_pct = $&end_error_pct"
 echo "settle_ns = $&settle"
 .endc
 

@@ -29,6 +29,9 @@ Vmode_request mode_request_src 0 {vdd}
 * the power-down operating point is singular at the slow and fast corners.
 * rshunt gives the gated logic of the clock generator a path to vss.
 .option method=trap reltol=1e-4 rshunt=1e13
+
+* d_cosim lowers trtol to 1, which doubles the run for the same figures
+.option xtrtol=7
 .tran 1n {tstop} 0 5n uic
 
 .control

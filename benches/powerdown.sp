@@ -29,7 +29,7 @@ Vmode_request mode_request_src 0 {vdd}
 
 Vbias  vdd c_vdd_bias  0
 Vclock vdd c_vdd_clock 0
-Vboot  vdd c_vdd_boot  0
+Vboot  vdd c_vdd_boot  0  $ bootswitch and vocmswitch
 Vnet1  vdd c_vdd_net1  0
 Vnet2  vdd c_vdd_net2  0
 Vota1  vdd c_vdd_ota1  0
@@ -48,7 +48,8 @@ Xc_ota1   c_vdd_ota1 0 c_sum1n c_sum1p c_x1p c_x1n c_ibias1 c_vocm c_phi1 c_phi1
 
 Xc_boot2p c_vdd_boot 0 c_x1p c_bot2p c_phi1 c_phi1b pd bootswitch
 Xc_boot2n c_vdd_boot 0 c_x1n c_bot2n c_phi1 c_phi1b pd bootswitch
-Xc_net2   c_vdd_net2 0 c_bot2p c_bot2n c_sum2p c_sum2n c_x2p c_x2n vrefp vrefn c_vcmi c_vocm c_phi1 c_phi2
+Xc_vocm   c_vdd_boot 0 c_vocm c_bot2p c_bot2n c_phi2 c_phi2b pd vocmswitch
+Xc_net2   c_vdd_net2 0 c_bot2p c_bot2n c_sum2p c_sum2n c_x2p c_x2n vrefp vrefn c_vcmi c_phi1
 + c_phi1e c_phi2e c_selp c_selpb c_seln c_selnb rst c_rstb int2_network
 Xc_ota2   c_vdd_ota2 0 c_sum2n c_sum2p c_x2p c_x2n c_ibias2 c_vocm c_phi1 c_phi1b c_phi2 c_phi2b pd ota
 
@@ -93,7 +94,7 @@ echo "idd_ua = $&idd"
 echo "idd_blocks_ua = $&idd_sum"
 echo "idd_bias_ua = $&ua_bias"
 echo "idd_clockgen_ua = $&ua_clock"
-echo "idd_bootswitch_ua = $&ua_boot"
+echo "idd_boosted_ua = $&ua_boot"
 echo "idd_int1_network_ua = $&ua_net1"
 echo "idd_int2_network_ua = $&ua_net2"
 echo "idd_ota1_ua = $&ua_ota1"

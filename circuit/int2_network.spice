@@ -2,8 +2,8 @@
 * int2_network.spice    second integrator capacitors and switches
 * ----------------------------------------------------------------------------
 
-.subckt int2_network vdd vss botp botn sump sumn outp outn vrefp vrefn vcmi vocm
-+ phi1 phi2 phi1e phi2e selp selpb seln selnb rst rstb
+.subckt int2_network vdd vss botp botn sump sumn outp outn vrefp vrefn vcmi
++ phi1 phi1e phi2e selp selpb seln selnb rst rstb
 
 * ============================================================================
 * Capacitors, 250 fF unit
@@ -47,11 +47,10 @@ Xtop2n topn phi2e sumn vss sg13_lv_nmos w=2u l=0.5u  $ same as the phase-1 switc
 * Cs2 bottom plates to vocm, phase 2
 * ============================================================================
 
-* At ss, 1.08 V and -40 C an NMOS of L = 2 um keeps only 0.13 V of overdrive
-* at vocm + 50 mV, and L = 5 um keeps 0.16 V. W is held to 12 um because each
-* gate adds about 0.7 pF to phi2.
-Xcmp botp phi2 vocm vss sg13_lv_nmos w=12u l=5u ng=2  $ 4 ns on Cs2 at ss, 85 C
-Xcmn botn phi2 vocm vss sg13_lv_nmos w=12u l=5u ng=2  $ 4 ns on Cs2 at ss, 85 C
+* The bottom plates are taken to vocm by the bootstrapped pair in
+* vocmswitch, placed beside this cell in integrator 2. A long NMOS here
+* needed 12/5 um for its overdrive, and its channel charge drove the
+* floating plates to -0.6 V after every phase 2.
 
 * ============================================================================
 * Cd2 bottom plates, vcmi in phase 1 and DAC in phase 2
@@ -60,9 +59,9 @@ Xcmn botn phi2 vocm vss sg13_lv_nmos w=12u l=5u ng=2  $ 4 ns on Cs2 at ss, 85 C
 Xdcmp  dacp phi1  vcmi  vss sg13_lv_nmos w=1u l=0.5u   $ 1.6 ns on Cd2 at ss, 85 C
 Xdcmn  dacn phi1  vcmi  vss sg13_lv_nmos w=1u l=0.5u   $ 1.6 ns on Cd2 at ss, 85 C
 Xdacpp dacp selpb vrefp vdd sg13_lv_pmos w=2u l=0.13u  $ 0.8 V at 6.2 kohm.um, 0.8 ns on Cd2
-Xdacpn dacp seln  vrefn vss sg13_lv_nmos w=1u l=0.13u  $ 0 V, 0.4 ns on Cd2
+Xdacpn dacp seln  vrefn vss sg13_lv_nmos w=0.5u l=0.13u  $ 0 V, 0.8 ns on Cd2, half its charge on the floating plates
 Xdacnp dacn selnb vrefp vdd sg13_lv_pmos w=2u l=0.13u  $ mirror of Xdacpp
-Xdacnn dacn selp  vrefn vss sg13_lv_nmos w=1u l=0.13u  $ mirror of Xdacpn
+Xdacnn dacn selp  vrefn vss sg13_lv_nmos w=0.5u l=0.13u  $ mirror of Xdacpn
 
 * ============================================================================
 * Differential reset

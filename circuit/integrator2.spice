@@ -9,8 +9,11 @@
 Xbootp vdd vss x1p botp phi1 phi1b pd bootswitch
 Xbootn vdd vss x1n botn phi1 phi1b pd bootswitch
 
+* Cs2 bottom plates to vocm in phase 2
+Xvocm vdd vss vocm botp botn phi2 phi2b pd vocmswitch
+
 * capacitors, DAC and reset switches
-Xnet vdd vss botp botn sump sumn x2p x2n vrefp vrefn vcmi vocm phi1 phi2
+Xnet vdd vss botp botn sump sumn x2p x2n vrefp vrefn vcmi phi1
 + phi1e phi2e selp selpb seln selnb rst rstb int2_network
 
 * amplifier, inverting from sump to x2p
