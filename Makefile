@@ -50,10 +50,21 @@ test:
 check: test signoff
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+PYTHON_EXE   ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# GDS of the drawn cells in build/gds, pictures in doc
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/integrator1.py
+
+# ============================================================================
 # Parts not built yet
 # ============================================================================
 
-layout sndr datasheet:
+sndr datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -57,11 +57,4 @@ Xtopcasc boosttop vdd topdrain vss sg13_lv_nmos w=0.5u l=0.13u  $ cascode, gate-
 Xtoppd   topdrain pd  vss      vss sg13_lv_nmos w=0.5u l=0.13u  $ power-down, speed irrelevant
 Xbotpd   boostbot pd  vss      vss sg13_lv_nmos w=0.5u l=0.13u  $ power-down, speed irrelevant
 
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-
-Cwire_gate     gate     vss 2f    $ boosted gate route
-Cwire_boosttop boosttop vss 2f    $ well and route of the boosted plate
-
 .ends bootswitch

@@ -92,17 +92,4 @@ Xrstsn sumn rst vcmi vss sg13_lv_nmos w=8u l=0.5u ng=4     $ 3.8 ns on Cs1 plus 
 Xrstop outp rst  outn vss sg13_lv_nmos w=40u l=4u ng=8     $ 2.4 ns on Ci1 / 2 at ss
 Xrstpp outp rstb outn vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ high half, large signal
 
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-
-Cwire_sump  sump  vss 5f    $ summing node route to the OTA input
-Cwire_sumn  sumn  vss 5f    $ summing node route to the OTA input
-Cwire_outp  outp  vss 5f    $ output route to Ci1 and integrator 2
-Cwire_outn  outn  vss 5f    $ output route to Ci1 and integrator 2
-Cwire_botp  botp  vss 3f    $ bottom-plate route to the bootswitch
-Cwire_botn  botn  vss 3f    $ bottom-plate route to the bootswitch
-Cwire_vrefp vrefp vss 5f    $ reference line across the array
-Cwire_vrefn vrefn vss 5f    $ reference line across the array
-
 .ends int1_network
