@@ -33,6 +33,14 @@ XCi2n_2  sumn outn cap_cmim w=12.9u l=12.9u
 XCi2n_3  sumn outn cap_cmim w=12.9u l=12.9u
 XCi2n_4  sumn outn cap_cmim w=12.9u l=12.9u
 
+* Each top-plate group (topp, Cs2, Cd2 and their bottom plates) floats on
+* about 25 fF while its plates are switched, so the channel charge of the
+* x1 switch moved it by 0.37 V at the end of phase 1. A grounded 100 fF on
+* each top plate holds that to a fifth. It only adds to the summing-node
+* capacitance in phase 2, where it slows OTA2 by about 5%.
+XCgp topp vss cap_cmim w=8.2u l=8.2u
+XCgn topn vss cap_cmim w=8.2u l=8.2u
+
 * ============================================================================
 * Top-plate switches at vcmi
 * ============================================================================
