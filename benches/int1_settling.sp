@@ -56,7 +56,8 @@ Xint2  vdd 0 x1p x1n x2p x2n vrefp vrefn vcmi vocm ibias2
 + phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator2
 Cdclk  dclk 0 10f
 
-.tran 0.05n {tstop}
+.param tmax = 0.2n
+.tran 0.05n {tstop} 0 {tmax}
 
 .control
 save v(x1p) v(x1n) v(phi2e)
@@ -65,7 +66,9 @@ save v(x1p) v(x1n) v(phi2e)
 * Reference, the same step with a phase four times as long
 * ============================================================================
 
+* only the end of its phase is read, so its steps may be longer
 alterparam tclk = 312.5n
+alterparam tmax = 2n
 reset
 run
 let trst_long = 12 * 312.5n + 2n
@@ -75,12 +78,15 @@ let t_ref = t_end_long - 0.1n
 let x1_long = v(x1p) - v(x1n)
 meas tran x1_reference find x1_long at=$&t_ref
 meas tran x1_begin_long find x1_long at=$&t_start_long
+set reference = "$&x1_reference"
+set begin_long = "$&x1_begin_long"
 
 * ============================================================================
 * Step at the real clock
 * ============================================================================
 
 alterparam tclk = 78.125n
+alterparam tmax = 0.2n
 reset
 run
 let trst_real = 12 * 78.125n + 2n
@@ -89,7 +95,12 @@ meas tran t_end   when v(phi2e)=$&half fall=1 td=$&t_start
 let x1 = v(x1p) - v(x1n)
 meas tran x1_begin find x1 at=$&t_start
 meas tran x1_end   find x1 at=$&t_end
-let step   = x1_reference - x1_begin
+* The state at the start of the phase differs between the two runs, so the
+* long run gives the step, and the real run's end is judged against its own
+* start plus that step.
+let x1_begin_long = $begin_long
+let step   = $reference - x1_begin_long
+let x1_reference = x1_begin + step
 let tol    = abs(step) * 1e-3
 let tol_sl = abs(step) * 5e-2
 let before = time lt t_end

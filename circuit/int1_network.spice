@@ -74,9 +74,9 @@ Xtop2n topn phi2e sumn vss sg13_lv_nmos w=4u l=0.5u ng=2  $ same as the phase-1 
 * ============================================================================
 
 Xdacpp botp selpb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 0.8 V at 6.2 kohm.um, 1 ns on Cs1
-Xdacpn botp seln  vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 $ 0 V at 1.5 kohm.um, 0.5 ns on Cs1
+Xdacpn botp seln  vrefn vss sg13_lv_nmos w=1.5u l=0.13u $ 0 V at 1.5 kohm.um, 1 ns on Cs1, small charge on the floating plates
 Xdacnp botn selnb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ mirror of Xdacpp
-Xdacnn botn selp  vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 $ mirror of Xdacpn
+Xdacnn botn selp  vrefn vss sg13_lv_nmos w=1.5u l=0.13u $ mirror of Xdacpn
 
 * ============================================================================
 * Differential reset

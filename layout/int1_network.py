@@ -18,9 +18,9 @@ NMOS = [
     ("nmos", 4,  0.5,  2, "topp", "phi1e", "vcmi"),          # Xtop1p
     ("nmos", 4,  0.5,  2, "topp", "phi2e", "sump"),          # Xtop2p
     ("nmos", 8,  0.5,  4, "sump", "rst",   "vcmi"),          # Xrstsp
-    ("nmos", 3,  0.13, 2, "botp", "seln",  "vrefn"),         # Xdacpn
+    ("nmos", 1.5, 0.13, 1, "botp", "seln",  "vrefn"),        # Xdacpn
     ("nmos", 40, 4,    8, "outp", "rst",   "outn"),          # Xrstop
-    ("nmos", 3,  0.13, 2, "botn", "selp",  "vrefn"),         # Xdacnn
+    ("nmos", 1.5, 0.13, 1, "botn", "selp",  "vrefn"),        # Xdacnn
     ("nmos", 8,  0.5,  4, "sumn", "rst",   "vcmi"),          # Xrstsn
     ("nmos", 4,  0.5,  2, "topn", "phi2e", "sumn"),          # Xtop2n
     ("nmos", 4,  0.5,  2, "topn", "phi1e", "vcmi"),          # Xtop1n
