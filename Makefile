@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_VVP := build/rtl/isoclocksigma_seq.vvp
 
-.PHONY: all rtl sim tracknhold-fine signoff test check layout sndr datasheet clean
+.PHONY: all rtl sim tracknhold-fine signoff test check layout crossings sndr datasheet clean
 
 all: rtl
 
@@ -27,10 +27,13 @@ $(SEQ_VVP): rtl/isoclocksigma_seq.sv
 # Simulation and sign-off
 # ============================================================================
 
+INPUT   ?= dc
+
 sim: rtl
 	@case "$(MODE)" in fast|precise) ;; *) echo "MODE must be fast or precise"; exit 2;; esac
 	@case "$(CORNER)" in typ|slow|fast) ;; *) echo "CORNER must be typ, slow or fast"; exit 2;; esac
-	signoff sim signoff/isoclocksigma.toml modulator_dc_$(MODE) --corner $(CORNER) --samples 0
+	@case "$(MODE)-$(INPUT)" in *-dc|fast-sine) ;; *) echo "INPUT must be dc, or sine in fast mode"; exit 2;; esac
+	signoff sim signoff/isoclocksigma.toml modulator_$(INPUT)_$(MODE) --corner $(CORNER) --samples 0
 
 # tolerance rerun of the track-and-hold, too long for CI
 tracknhold-fine:
@@ -38,7 +41,7 @@ tracknhold-fine:
 	signoff sim signoff/isoclocksigma.toml tracknhold --corner $(CORNER)
 	signoff sim signoff/isoclocksigma.toml tracknhold_fine --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -59,6 +62,28 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # GDS of the drawn cells in build/gds, pictures in doc
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/integrator1.py
+
+# ============================================================================
+# Crossings of the ranges, outside CI
+# ============================================================================
+
+CROSS_BENCHES := bias_startup ota1_loop ota2_loop quantizer_decision clock_timing \
+                 switch_sweep int1_reset int1_settling
+CROSSINGS     := slow_hot:slow:--at_temp=85 fast_lowsupply:fast:--at_vdd=1.08 \
+                 fast_cold:fast:--at_temp=-40 typ_wcs:typ_wcs: typ_bcs:typ_bcs:
+CROSS_JOBS    ?= 4
+
+# one signoff sim a bench and crossing, logs in build/crossings
+crossings: rtl layout
+	mkdir -p build/crossings
+	@for cross in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	    echo "$$cross $$bench"; done; done | \
+	xargs -P $(CROSS_JOBS) -L 1 sh -c 'name=$${0%%:*}; rest=$${0#*:}; corner=$${rest%%:*}; \
+	    at=$$(echo $${rest#*:} | tr _ " "); \
+	    signoff sim benches/crossings.toml $$1 --corner $$corner $$at --samples 0 \
+	        --out build/crossings/$$name.$$1 > build/crossings/$$name.$$1.log 2>&1; \
+	    echo "$$name $$1: exit $$?"'
+	@grep -h "^row " build/crossings/*.log | sort
 
 # ============================================================================
 # Parts not built yet

@@ -17,6 +17,10 @@
 
 .include benches/modulator_pins.inc
 
+* differential DC input
+Vinp_src vinp_src 0 {vin_cm + vin_diff / 2}
+Vinn_src vinn_src 0 {vin_cm - vin_diff / 2}
+
 * control pins from a logic driver, with real edges
 Vmode mode_drive 0 {mode_level}
 Vpd   pd_drive 0 0

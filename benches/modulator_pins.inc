@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * modulator_pins.inc    bench sources and loads around isoclocksigma
 * ----------------------------------------------------------------------------
-* Needs .param vdd, vin_diff, vin_cm and tclk, and drivers on mode_drive,
-* pd_drive and rst_drive.
+* Needs .param vdd and tclk, sources on vinp_src and vinn_src, and drivers
+* on mode_drive, pd_drive and rst_drive.
 
 * supply through its bond wire and a board capacitor
 Vsupply vdd_board 0 {vdd}
@@ -17,11 +17,9 @@ Vrefn_src vrefn_src 0 0
 Rrefn     vrefn_src vrefn 20
 Crefn     vrefn 0 10n
 
-* differential DC input through the source resistance
-Vinp_src vinp_src 0 {vin_cm + vin_diff / 2}
-Rinp     vinp_src vinp 100
-Vinn_src vinn_src 0 {vin_cm - vin_diff / 2}
-Rinn     vinn_src vinn 100
+* input source resistance, the deck drives vinp_src and vinn_src
+Rinp vinp_src vinp 100
+Rinn vinn_src vinn 100
 
 * 12.8 MHz bench clock, 50% duty cycle, 100 ps edges
 Vclk_src clk_src 0 pulse(0 {vdd} {tclk / 4} 100p 100p {tclk / 2 - 100p} {tclk})

@@ -14,6 +14,10 @@
 .csparam tstop_s   = {tstop}
 
 .include benches/modulator_pins.inc
+
+* differential DC input
+Vinp_src vinp_src 0 {vin_cm + vin_diff / 2}
+Vinn_src vinn_src 0 {vin_cm - vin_diff / 2}
 .include benches/sequencer.inc
 
 * sequencer held disabled, so pd and rst stay asserted

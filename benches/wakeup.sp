@@ -17,6 +17,10 @@
 .csparam tstop_s = {tstop}
 
 .include benches/modulator_pins.inc
+
+* differential DC input
+Vinp_src vinp_src 0 {vin_cm + vin_diff / 2}
+Vinn_src vinn_src 0 {vin_cm - vin_diff / 2}
 .include benches/sequencer.inc
 
 * sequencer inputs

@@ -78,7 +78,8 @@ def sample(time, wave, instants):
 # Count
 # ============================================================================
 
-def count_ones(waves, vdd, start, discard, window):
+def sampled_bits(waves, vdd, start, discard, window):
+    """dout at the dclk rises after the start signal, as 0 and 1, with the edges."""
     threshold = vdd / 2
     time = waves["time"]
     if start == "rst":
@@ -101,11 +102,20 @@ def count_ones(waves, vdd, start, discard, window):
         raise MeasureError(f"{len(edges)} dclk edges after the start, {discard + window} needed")
     edges = edges[discard:discard + window]
 
-    bits = sample(time, waves["v(dout)"], edges)
-    undecided = np.abs(bits - threshold) < 0.1 * vdd
+    levels = sample(time, waves["v(dout)"], edges)
+    undecided = np.abs(levels - threshold) < 0.1 * vdd
     if np.any(undecided):
         raise MeasureError(f"{int(undecided.sum())} dout samples within 10% of vdd/2")
-    return int(np.sum(bits > threshold)), edges
+    return (levels > threshold).astype(int), edges
+
+
+def bits_after(waves, vdd, start, discard, window):
+    return sampled_bits(waves, vdd, start, discard, window)[0]
+
+
+def count_ones(waves, vdd, start, discard, window):
+    bits, edges = sampled_bits(waves, vdd, start, discard, window)
+    return int(np.sum(bits)), edges
 
 
 def main(argv=None):

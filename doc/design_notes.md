@@ -70,7 +70,8 @@ a deck as signoff wrote it, with one option or part changed.
 
 1. **Quantizer hysteresis.** The NAND latch loaded the StrongARM outputs
    unequally after each decision, and ±0.5 mV inputs were decided wrongly.
-   An equal inverter pair now sits between the comparator and the latch.
+   An equal inverter pair was placed between the comparator and the latch.
+   It was later replaced by the gated sets of entry 7.
 2. **The power-down operating point at the slow corner was singular**
    because gated-logic nodes and unclamped complement lines floated. The
    gated rail is pulled to vss in power-down, all twelve outputs are clamped,
@@ -88,6 +89,30 @@ a deck as signoff wrote it, with one option or part changed.
 6. **A minimum-length comparator pair took 3.0 ns at the slow corner.** The
    4/1 µm pair takes 1.46 ns.
 
+7. **Both latch sets were asserted on a slow decision.** Both comparator
+   nodes sat near 0.6 V, under the inverter thresholds, so both sets went
+   low and the latch was released balanced. A whole-modulator run with a
+   -3 dBFS sine stopped there at typical with a step too small, and a
+   scratch run with both comparator nodes forced equal through phi1 left
+   dout at 0.79 V and 0.69 V at the DAC instants. Each set is now asserted
+   only while its own node is below a low-threshold inverter (0.44 V at ss)
+   and the other node is above a skewed NAND input (0.57 V at ss), so a
+   balanced or slow comparator asserts neither and dout keeps its last
+   level. With the same forcing the sets stay above 94% of vdd.
+8. **The latch could start balanced after power-down.** It is now cleared
+   to dout low while rst is high, with dummies on the other side.
+9. **The gated sets gave 10 µV to 15 µV of hysteresis** (`signoff sim
+   quantizer_decision --samples 20` at typical, scratch runs of sample 11),
+   because the NAND's inner node held the last decision. The NMOS of the
+   high input now sits at the bottom of the stack and the node empties in
+   every reset. The hysteresis fell to 3 µV to 6 µV.
+10. **One trip-point search step stopped on a step too small** 1 µV from the
+    trip point of mismatch sample 7, with dout valid. The quantizer bench
+    sets vntol to 1e-7 V, below the 2.4 µV search resolution.
+11. **A bench `when` measure counted from an assumed prior state** and found
+    the next clock's edge. The prior state is now measured at each strobe
+    rise.
+
 ## 4 Whole modulator
 
 1. **Gear steps at reltol 1e-4 took 150 s for 18 clocks** in a scratch run at
@@ -103,16 +128,24 @@ a deck as signoff wrote it, with one option or part changed.
    exactly zero. A 2 fF imbalance in a scratch copy let the same run pass
    the whole reset, which confirmed the cause. The quantizer now takes rst
    and switches its tail off while rst is high, so it never resolves a
-   balanced input and keeps its last decision through reset. The run then
+   balanced input (its latch is now cleared in reset, entry 3.8). The run then
    stopped at 9.8 µs, on a decision in normal operation. With rshunt at
    1e13 Ω (0.1 pA per volt on each node) it completes at the slow corner
    with 60 ones of 96.
-4. **Integrator 2's top plates and Cd2 bottom plates swing to −0.46 V and
-   −0.61 V** in the first clocks after the start, while the top plates float
-   between phi2e and phi1e and the long vocm switches inject their channel
-   charge. The junctions of the top-plate switches are then forward biased.
-   This is open, and dummy switches or a smaller vocm switch are the
-   candidates.
+4. **Integrator 2's top plates and Cd2 bottom plates swung to −0.49 V and
+   −0.62 V** after every phase 2 (scratch run of the fast-mode deck, 28
+   clocks at typical). phi2e opens the top plates, then phi2 turns off the
+   12/5 µm vocm switches, whose channel charge lands on a plate group that
+   floats on about 25 fF. Swapping the two phases (vocm switch on phi2e)
+   left −0.10 V, because the slow phi2e edge under 1.3 pF of gate kept the
+   switch on into phi2. A bootstrapped pair of 0.5/0.13 µm switches with one
+   shared boost capacitor (vocmswitch) left −0.08 V, now set by the x1
+   switch at the end of phase 1 (0.37 V of kick at x1 = 0.75 V). A grounded
+   100 fF on each top plate of integrator 2 divides every kick by five, and
+   the lowest plate voltage of integrator 2 became −21, −14 and −30 mV at
+   typ, slow and fast (scratch runs). Integrator 1's DAC NMOS went from
+   3 µm to 1.5 µm, which moved its bottom plates from −96 mV to −69 mV at
+   typical.
 5. **The power-down operating point failed at the fast corner.** The
    power-down benches now start from 0 V on every node (uic), and the
    powerdown bench uses gear steps, because trapezoidal steps stopped on a
@@ -128,3 +161,34 @@ a deck as signoff wrote it, with one option or part changed.
 8. **The reference-droop measure gave no figure**, because ngspice's `meas
    avg` does not take a differential `v(vrefp, vrefn)`. The decks now form
    the difference with `let` first.
+9. **Reltol 1e-3 stopped the fast-mode run on a step too small** at a phi2
+   edge at every corner (0.57 µs to 9.8 µs), with the DAC select lines
+   ringing from step to step, also with itl4 = 100, gear steps, looser
+   abstol and vntol, or xmu = 0.4 (scratch runs at the fast corner). At
+   5e-4 a 20-clock scratch run passed, but the whole runs stopped the same
+   way at 0.57 µs, 5.9 µs and 2.2 µs at typ, slow and fast (`signoff sim`).
+   The whole-modulator decks stay at 1e-4, about 11 CPU-minutes a run.
+10. **The int1_settling reference run needed its own step limit.** With the
+    0.05 ns step of the real run, the phase four times as long took most of
+    the bench's time, so it runs with steps of up to 2 ns, because only the
+    end of its phase is read.
+
+## 5 Layout
+
+1. **LVS failed on the ideal wire capacitors** of the drawn schematics. The
+   Cwire lines of bootswitch and int1_network were removed.
+2. **The boosted node of bootswitch carried 31 fF of wiring** against 4 fF
+   estimated, because its tracks ran the whole channel beside boostbot.
+   The boosted well now sits next to Xmain, and gate and boosttop use the
+   lowest tracks with one empty track above them, which gave 15 fF.
+3. **Metal1 on one side of the boosted-well ring only** failed LU.d (more
+   than 6 µm from a tap contact) and was reverted.
+4. **Metal3 tracks with a single drop failed the minimum area rule** (0.144
+   µm²). Tracks are at least 0.6 µm long.
+5. **The spine order put sumn beside outp** (22.7 fF against 7.1 fF for
+   sump to outn). vss now runs between the top-plate and bottom-plate
+   spines and the band order alternates row by row, which left 9.4 fF and
+   10.9 fF. vss shields cut the coupling further but added 45 fF to sump and
+   90 fF to outp alone, an unequal OTA load, so they were dropped.
+6. **Two `signoff sim` runs of one bench share a folder**, and the second
+   stops with an error. Each needs its own `--out`.
