@@ -56,8 +56,11 @@ Xint2  vdd 0 x1p x1n x2p x2n vrefp vrefn vcmi vocm ibias2
 + phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator2
 Cdclk  dclk 0 10f
 
-.param tmax = 0.2n
-.tran 0.05n {tstop} 0 {tmax}
+* The boosted plates and floating capacitor groups have no DC path, and
+* the operating point failed at the slow corner, also with rshunt. Both runs
+* start from 0 V on every node (uic) and power up inside the reset.
+.param tmax = 0.5n
+.tran 0.05n {tstop} 0 {tmax} uic
 
 .control
 save v(x1p) v(x1n) v(phi2e)
@@ -68,7 +71,7 @@ save v(x1p) v(x1n) v(phi2e)
 
 * only the end of its phase is read, so its steps may be longer
 alterparam tclk = 312.5n
-alterparam tmax = 2n
+alterparam tmax = 5n
 reset
 run
 let trst_long = 12 * 312.5n + 2n
@@ -86,7 +89,7 @@ set begin_long = "$&x1_begin_long"
 * ============================================================================
 
 alterparam tclk = 78.125n
-alterparam tmax = 0.2n
+alterparam tmax = 0.5n
 reset
 run
 let trst_real = 12 * 78.125n + 2n
