@@ -110,6 +110,22 @@ Xbootn vdd 0 vinn botn phi1 phi1b pd bootswitch
 Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 + selp selpb seln selnb rst rstb int1_network
 
+* ============================================================================
+* Start
+* ============================================================================
+
+* The operating point is taken at t = 0, in the gap before phi1, where every
+* plate of Cs1 floats. The plates start where phase 2 leaves them with v = 1,
+* and .ic releases them when the transient starts. The boost capacitors are
+* charged to the supply in the off phase, and the nodesets put Newton there.
+.ic v(botp)=0.8 v(botn)=0 v(xnet.topp)=0.3 v(xnet.topn)=0.3
+.nodeset v(xbootp.boosttop)={vdd} v(xbootp.pgate)={vdd}
+.nodeset v(xbootn.boosttop)={vdd} v(xbootn.pgate)={vdd}
+
+* ============================================================================
+* Transient
+* ============================================================================
+
 * The output step equals the sampling period and the output starts at the
 * first sample, so linearize below lands exactly on the sampling instants.
 .tran {tsample} {tlast + 1n} {tfirst} {step_max}
