@@ -5,8 +5,9 @@
 """Spurious-free dynamic range of the track-and-hold output.
 
 The deck writes ``held.txt`` with ngspice's ``wrdata``: one line per sample,
-holding the sample time and the held differential value. The record is
-coherent, so no window is applied.
+holding the sample time and the held differential voltage across Cs1, which
+equals the input for an ideal switch. The record is coherent, so no window is
+applied. A record whose fundamental is not at the test level gives no SFDR.
 """
 
 import argparse
@@ -16,6 +17,10 @@ import sys
 import numpy as np
 
 import run_folder
+
+FULL_SCALE_PEAK = 0.8     # V, differential (1.6 Vpp)
+LEVEL_DBFS      = -3.0
+LEVEL_TOLERANCE = 0.2     # dB
 
 
 class MeasureError(Exception):
@@ -72,6 +77,21 @@ def folded_bin(harmonic, signal_bin, count):
     return min(position, count - position)
 
 
+def fundamental_dbfs(samples, signal_bin, full_scale=FULL_SCALE_PEAK):
+    """Level of the fundamental against a full-scale sine of the given peak."""
+    power = power_spectrum(samples)
+    peak = np.sqrt(2 * power[signal_bin])
+    return 20 * np.log10(max(peak, np.finfo(float).tiny) / full_scale)
+
+
+def check_level(level_dbfs, target=LEVEL_DBFS, tolerance=LEVEL_TOLERANCE, full_scale=FULL_SCALE_PEAK):
+    if not abs(level_dbfs - target) <= tolerance:
+        peak = full_scale * 10 ** (level_dbfs / 20)
+        raise MeasureError(
+            f"fundamental at {level_dbfs:.2f} dBFS ({peak:.4f} V peak), expected "
+            f"{target:.2f} dBFS within {tolerance:.2f} dB of {full_scale} V peak differential")
+
+
 def sfdr(samples, signal_bin):
     """SFDR in dB and third harmonic in dBc, DC excluded."""
     power = power_spectrum(samples)
@@ -96,6 +116,9 @@ def main(argv=None):
     parser.add_argument("--file", default=None, help="sample file (default: $SIGNOFF_DIR/held.txt)")
     parser.add_argument("--count", type=int, default=1024, help="samples in the record")
     parser.add_argument("--cycles", type=int, default=3, help="signal cycles in the record")
+    parser.add_argument("--full-scale", type=float, default=FULL_SCALE_PEAK, help="full-scale peak, V differential")
+    parser.add_argument("--level", type=float, default=LEVEL_DBFS, help="expected fundamental, dBFS")
+    parser.add_argument("--tolerance", type=float, default=LEVEL_TOLERANCE, help="allowed level error, dB")
     args = parser.parse_args(argv)
 
     try:
@@ -107,9 +130,12 @@ def main(argv=None):
     try:
         samples = read_samples(path, args.count)
         sfdr_db, hd3_dbc, spur_bin = sfdr(samples, args.cycles)
+        level_dbfs = fundamental_dbfs(samples, args.cycles, args.full_scale)
+        check_level(level_dbfs, args.level, args.tolerance, args.full_scale)
     except MeasureError as error:
         print(f"sfdr.py: {error}", file=sys.stderr)
         return 1
+    print(f"fundamental_dbfs = {level_dbfs:.3f}")
     print(f"sfdr_db = {sfdr_db:.2f}")
     print(f"hd3_dbc = {hd3_dbc:.2f}")
     print(f"largest spur in bin {spur_bin} of {args.count}")

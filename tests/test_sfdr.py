@@ -19,15 +19,20 @@ import sfdr  # noqa: E402
 COUNT = 1024
 CYCLES = 3
 PERIOD = 156.25e-9
+FULL_SCALE = 0.8
 PEAK = 0.5657
 
 
-def record(spurs=(), offset=0.01):
+def peak_at(dbfs):
+    return FULL_SCALE * 10 ** (dbfs / 20)
+
+
+def record(spurs=(), offset=0.01, peak=PEAK):
     """Held samples of a sine in bin CYCLES plus (bin, dBc) spurs."""
     index = np.arange(COUNT)
-    values = offset + PEAK * np.sin(2 * np.pi * CYCLES * index / COUNT + 0.3)
+    values = offset + peak * np.sin(2 * np.pi * CYCLES * index / COUNT + 0.3)
     for spur_bin, dbc in spurs:
-        values += PEAK * 10 ** (dbc / 20) * np.cos(2 * np.pi * spur_bin * index / COUNT)
+        values += peak * 10 ** (dbc / 20) * np.cos(2 * np.pi * spur_bin * index / COUNT)
     return np.column_stack([2e-6 + index * PERIOD, values])
 
 
@@ -56,6 +61,15 @@ def test_third_harmonic_at_90_dbc(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["sfdr_db"] == pytest.approx(90, abs=0.1)
     assert figures["hd3_dbc"] == pytest.approx(-90, abs=0.1)
+
+
+def test_third_harmonic_at_84_5_dbc_at_exactly_minus_3_dbfs(tmp_path):
+    path = tmp_path / "held.txt"
+    write(path, record([(3 * CYCLES, -84.5)], peak=peak_at(-3)))
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["sfdr_db"] == pytest.approx(84.5, abs=0.1)
+    assert figures["fundamental_dbfs"] == pytest.approx(-3, abs=0.01)
 
 
 def test_spur_at_42_dbc():
@@ -100,6 +114,57 @@ def test_case_file(tmp_path):
 
 
 # ============================================================================
+# Level of the fundamental
+# ============================================================================
+
+def test_deck_level_is_minus_3_dbfs():
+    # 0.28284 V on each side, as the deck drives it
+    level = sfdr.fundamental_dbfs(record(peak=2 * 0.28284)[:, 1], CYCLES)
+    assert level == pytest.approx(-3.01, abs=0.005)
+
+
+@pytest.mark.parametrize("dbfs", [-3.18, -2.82])
+def test_level_inside_the_window_passes(tmp_path, dbfs):
+    path = tmp_path / "held.txt"
+    write(path, record([(3 * CYCLES, -90)], peak=peak_at(dbfs)))
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["fundamental_dbfs"] == pytest.approx(dbfs, abs=0.01)
+    assert figures["sfdr_db"] == pytest.approx(90, abs=0.1)
+
+
+@pytest.mark.parametrize("peak, shown", [
+    (PEAK / 2, "at -9.03 dBFS"),
+    (PEAK * 2, "at 3.01 dBFS"),
+    (PEAK * 1e3, "at 56.99 dBFS"),
+    (peak_at(-3.3), "at -3.30 dBFS"),
+    (peak_at(-2.7), "at -2.70 dBFS"),
+], ids=["half", "double", "millivolts", "minus_3_3", "minus_2_7"])
+def test_level_outside_the_window_fails(tmp_path, peak, shown):
+    path = tmp_path / "held.txt"
+    write(path, record([(3 * CYCLES, -90)], peak=peak))
+    result, figures = run(path)
+    assert result.returncode != 0
+    assert shown in result.stderr
+    assert "expected -3.00 dBFS within 0.20 dB" in result.stderr
+    assert not figures
+
+
+def test_inverted_record_keeps_its_level():
+    data = record([(3 * CYCLES, -90)])
+    level = sfdr.fundamental_dbfs(-data[:, 1], CYCLES)
+    assert level == pytest.approx(20 * np.log10(PEAK / FULL_SCALE), abs=0.001)
+
+
+def test_check_level_limits():
+    sfdr.check_level(-3.19)
+    sfdr.check_level(-2.81)
+    for level in (-3.21, -2.79, float("nan"), float("-inf")):
+        with pytest.raises(sfdr.MeasureError):
+            sfdr.check_level(level)
+
+
+# ============================================================================
 # Bad input
 # ============================================================================
 
@@ -126,12 +191,14 @@ def test_extra_field_fails(tmp_path):
     assert result.returncode != 0
 
 
-def test_too_few_samples_fails(tmp_path):
+@pytest.mark.parametrize("kept", [1000, 1023, 0])
+def test_short_record_fails(tmp_path, kept):
     path = tmp_path / "held.txt"
-    write(path, record()[:1000])
-    result, _ = run(path)
+    write(path, record()[:kept])
+    result, figures = run(path)
     assert result.returncode != 0
-    assert "1000 samples" in result.stderr
+    assert f"{kept} samples" in result.stderr
+    assert not figures
 
 
 def put_nan(data):
