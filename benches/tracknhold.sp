@@ -12,7 +12,7 @@
 .param tedge    = 100p
 .param lead     = 12
 .param count    = 1024
-.param step_max = 2n
+.param step_max = 10n
 
 * held value is read after phi1e has opened the top plates, just before phi1
 .param tfirst   = {lead * tsample + twidth - 0.3n}
@@ -21,26 +21,42 @@
 .csparam tlast_s  = {tlast}
 
 * ============================================================================
-* Supplies, references and input
+* Supplies and references
 * ============================================================================
 
 Vsupply vdd 0 {vdd}
 
+* 20 ohm and 10 nF, as the pin table asks of the board
 Vrefp_src vrefp_src 0 0.8
 Rrefp     vrefp_src vrefp 20
-Crefp     vrefp 0 100p
+Crefp     vrefp 0 10n
 Vrefn_src vrefn_src 0 0
 Rrefn     vrefn_src vrefn 20
-Crefn     vrefn 0 100p
+Crefn     vrefn 0 10n
 
-* vcmi and vocm as the bias cell would hold them, decoupled on chip
-Vcmi_src vcmi_src 0 0.3
-Rcmi     vcmi_src vcmi 200
-Ccmi     vcmi 0 10p
-* the shorted integrator outputs sit at vocm through 1 kohm in place of OTA1
-Vocm_src vocm_src 0 {vdd / 2}
-Rocmp    vocm_src outp 1k
-Rocmn    vocm_src outn 1k
+* ============================================================================
+* Bias and integrator outputs
+* ============================================================================
+
+* configurations that do not list bias take its schematic from here
+.include circuit/bias.spice
+
+* vcmi and vocm come from the bias cell. ibias1 and ibias2 stay open, since
+* the string that sets both levels does not depend on them. Integrator 2 also
+* switches on vcmi, but both top plates of Cs1 see that kick alike.
+Xbias vdd 0 pd ibias1 ibias2 vcmi vocm bias
+
+* OTA1 is replaced by 1 kohm from each output to vocm. In reset it holds its
+* shorted outputs at vocm through its CMFB, and above its first pole each
+* output looks like 1/gm2 of the drivers, a few hundred ohms. The value does
+* not reach the held sample, because the phase-2 top-plate switches are open
+* while Cs1 samples.
+Rholdp vocm outp 1k
+Rholdn vocm outn 1k
+
+* ============================================================================
+* Input
+* ============================================================================
 
 Vinp_src vinp_src 0 sin({vin_cm} {vin_peak} {fin})
 Rinp     vinp_src vinp 100
@@ -115,10 +131,11 @@ Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 * ============================================================================
 
 * The operating point is taken at t = 0, in the gap before phi1, where every
-* plate of Cs1 floats. The plates start where phase 2 leaves them with v = 1,
-* and .ic releases them when the transient starts. The boost capacitors are
-* charged to the supply in the off phase, and the nodesets put Newton there.
-.ic v(botp)=0.8 v(botn)=0 v(xnet.topp)=0.3 v(xnet.topn)=0.3
+* plate of Cs1 floats. The plates start where phase 2 leaves them with v = 1
+* (vrefp, vrefn and vcmi), and .ic releases them when the transient starts.
+* The boost capacitors are charged to the supply in the off phase, and the
+* nodesets start Newton there.
+.ic v(botp)=0.8 v(botn)=0 v(xnet.topp)={vdd / 4} v(xnet.topn)={vdd / 4}
 .nodeset v(xbootp.boosttop)={vdd} v(xbootp.pgate)={vdd}
 .nodeset v(xbootn.boosttop)={vdd} v(xbootn.pgate)={vdd}
 
@@ -128,6 +145,9 @@ Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 
 * The output step equals the sampling period and the output starts at the
 * first sample, so linearize below lands exactly on the sampling instants.
+* step_max bounds only the flat parts of each phase, where 10 ns and 2 ns
+* gave the same samples within 0.5 uV rms of a run at a tenth of the
+* tolerance.
 .tran {tsample} {tlast + 1n} {tfirst} {step_max}
 
 .control
