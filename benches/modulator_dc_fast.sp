@@ -31,9 +31,10 @@ Vrst  rst_drive 0 pwl(0 {vdd} {trst} {vdd} {trst + 200p} 0)
 * step too small at phi2 edges, with the DAC select lines ringing from step
 * to step. rshunt (0.1 pA per volt on each node) gives the gated nodes of
 * the clock generator a conductance in reset, where the run stopped at
-* 0.57 us without it.
+* 0.57 us without it. A 5 ns step limit stopped runs on a step too small at
+* the start of a clock edge (8.457 us at every input), so the limit is 2 ns.
 .option method=trap reltol=1e-4 rshunt=1e13
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 2n
 
 .control
 save v(dclk) v(dout) v(rst) v(vrefp) v(vrefn)

@@ -32,7 +32,7 @@ Vrst  rst_drive 0 pwl(0 {vdd} {trst} {vdd} {trst + 200p} 0)
 * through a quantizer decision on a nearly balanced input, where it stopped
 * at 9.8 us without it.
 .option method=trap reltol=1e-4 rshunt=1e13
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 2n
 
 .control
 save v(dclk) v(dout) v(rst) v(vrefp) v(vrefn)

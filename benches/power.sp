@@ -36,7 +36,7 @@ Vmode_request mode_request_src 0 {vdd}
 
 * d_cosim lowers trtol to 1, which doubles the run for the same figures
 .option xtrtol=7
-.tran 1n {tstop} 0 5n uic
+.tran 1n {tstop} 0 2n uic
 
 .control
 save i(Vsupply) v(vdd)
