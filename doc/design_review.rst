@@ -157,3 +157,93 @@ whole-modulator runs dominate. A fast-mode run takes about 12 CPU-minutes
 at typical instead of the budgeted 6, and the wakeup bench about 25. The
 fast-mode bench runs nine times (three corners and six mismatch samples),
 so it alone takes about 115 CPU-minutes. The budget is not met yet.
+
+4 Review of the first landed circuit
+====================================
+
+A review of the landed modulator worked further cases through the circuit
+and its benches. Each line gives the failing case, its severity, the fix and
+the run that covers it. Figures are from ``signoff sim`` runs of the
+schematic, with bootswitch and int1_network extracted from their layout,
+unless a scratch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Fix
+     - Cover
+   * - 1
+     - A slow decision lets both latch nodes fall through the inverter
+       thresholds, so both set inputs are asserted and released together,
+       and dout is undecided into the DAC phase.
+     - Each set needs its own node low and the other node still high, and
+       the latch is cleared while rst is high.
+     - ``quantizer_decision``: no undecided dout at exactly zero and at
+       10 µV at every corner and in 20 mismatch samples, sets above 95% of
+       vdd. The sine run still stopped, at a clock edge (case 5).
+   * - 2
+     - The 12/5 µm vocm switches of integrator 2 drove the floating plate
+       group to −0.6 V after every phase 2.
+     - Bootstrapped 0.5/0.13 µm pair (vocmswitch), 100 fF to vss on each
+       top plate of integrator 2, a 1.5 µm DAC NMOS in integrator 1.
+     - Row ``plate_min``: −35 mV at typ and −48 mV at fast.
+   * - 3
+     - ``ota_headroom`` and ``reset_out2_cm`` open at the fast corner.
+     - ``reset_out2_cm`` now reads 6.9 mV at fast. The OTA repair for the
+       headroom is not done.
+     - ``int1_reset``, ``ota_headroom``. ``reset_out1_cm`` now misses at
+       slow (24.1 mV) and is listed.
+   * - 4
+     - The track-and-hold operating point converged only by the transient
+       fallback.
+     - ``.ic`` on the floating Cs1 plates, nodesets on the boost capacitor.
+     - ``tracknhold``: no fallback at any corner, SFDR moved by 0.11 dB.
+   * - 5
+     - CI needed about 270 CPU-minutes, and the fast-mode run 11 to 12.
+     - ``xtrtol=7`` and a stop 32 outputs after ready in the d_cosim decks
+       (wakeup 25 to 7.2 CPU-minutes at typ). Looser tolerances stopped the
+       fast-mode run at a phi2 edge, and a 5 ns step limit stopped it at the
+       start of a clock edge, so the run stays at 1e-4 with 2 ns.
+     - CI prints its CPU-minutes. The budget is listed as not met.
+   * - 6
+     - The common-mode margins are set by the bench path in ``.ac``.
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - 7
+     - ``int1_settling`` took its band about its own end value.
+     - The reference is the step of a phase four times as long, and the
+       error at the end of the real phase is printed (``int1_end_error``).
+     - 13.8 ns at typ. At slow it reads 43.7 ns (0.37%), which is listed.
+   * - 8
+     - The clock rows judged fast mode only.
+     - The worse of both modes is judged. The mode figures are printed as
+       fast and precise figures.
+     - ``clock_timing``.
+   * - 9
+     - ``wakeup`` is a count, and 96 outputs with a 56 to 64 band let six
+       stuck outputs pass.
+     - Rows at the ready instant on vocm, vcmi, both output common modes
+       and the settled supply current, and 19 to 21 ones in the first 32
+       outputs after ready.
+     - ``wakeup`` at typ: 5.2 mV, 2.6 mV, 1.4 mV, 3.7 mV, 0.01%, 20 ones.
+   * - 10
+     - The OTA's CMFB transmission gates are outside the switch rule and
+       outside ``switch_sweep``.
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - 11
+     - The sign test at 1 mV ignored the 3 to 4 mV offset sigma.
+     - The trip point of each sample is found first, and the sign test is
+       made about it. The offset is a row of its own.
+     - ``quantizer_offset`` over 20 samples: sigma 4.58 mV at typ.
+   * - 12
+     - ``ota2_loop`` and ``tracknhold`` had loads and levels of their own.
+     - ``tracknhold`` takes vcmi and vocm from the bias cell and 20 Ω with
+       10 nF on each reference. sfdr.py fails unless the fundamental is
+       within 0.2 dB of −3 dBFS. ``ota2_loop`` is not changed yet.
+     - ``tracknhold`` 131.4, 142.0 and 116.5 dB at typ, slow and fast;
+       tests/test_sfdr.py.
+

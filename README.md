@@ -29,9 +29,10 @@ x2[n+1] = x2[n] + 0.5 x1[n] − 0.25 v[n], so the noise transfer function is
 |---|---|---|
 | ota | circuit/ota.spice | two-stage Miller OTA, PMOS input pair, nulling resistor, switched-capacitor CMFB |
 | bootswitch | circuit/bootswitch.spice | bootstrapped NMOS sampling switch |
+| vocmswitch | circuit/vocmswitch.spice | bootstrapped switch pair taking the Cs2 bottom plates to vocm, one shared boost capacitor |
 | int1_network | circuit/int1_network.spice | Cs1 = 1 pF, Ci1 = 4 pF, top-plate, DAC and differential reset switches |
-| int2_network | circuit/int2_network.spice | Cs2 = 0.5 pF, Cd2 = 0.25 pF, Ci2 = 1 pF and their switches |
-| quantizer | circuit/quantizer.spice | regenerative comparator with long-channel inputs, held while rst is high, SR latch |
+| int2_network | circuit/int2_network.spice | Cs2 = 0.5 pF, Cd2 = 0.25 pF, Ci2 = 1 pF, 100 fF to vss on each top plate, and their switches |
+| quantizer | circuit/quantizer.spice | regenerative comparator with long-channel inputs, held while rst is high, gated sets that a balanced comparator cannot assert, SR latch cleared in reset |
 | clockgen | circuit/clockgen.spice | pd gate, divider, mode latch, non-overlapping phases, DAC select |
 | bias | circuit/bias.spice | constant-gm reference on rppd with start-up, vcmi and vocm |
 
@@ -60,59 +61,46 @@ droop is 0.064 % × (1 − u²), which makes a third harmonic near −82 dBc. At
 
 ## 3 Results
 
-Every figure below comes from the schematic, because no layout is drawn
-yet. All are from one whole `signoff run signoff/isoclocksigma.toml`, made by
-`.ci/run` on a clean clone of this revision (SIGNOFF OPEN, 36.6 minutes of
-wall time). Corners are typ (tt, 1.2 V, 25 C), slow (ss, 1.08 V, −40 C, wcs
-passives) and fast (ff, 1.32 V, 85 C, bcs passives). Rows that the
-specification asks of an extracted layout are met only on the schematic so
-far, and the layout stays open in signoff/pending. The results of the
-specification's rows are listed in this table.
+bootswitch and int1_network are drawn (layout/, `make layout`) and are
+simulated from their extracted layout in every bench. The other leaves are
+schematics with estimated wire loads. The figures below are from the
+`.ci/run` of commit 13019da on a clean clone, read from its run folders,
+unless another run is named. Corners are typ (tt, 1.2 V, 25 C), slow (ss,
+1.08 V, −40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+What is not met is listed in signoff/pending with its reason. The figures
+of the specification's rows are listed in this table.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| density_fast, ones of 96 | 56 to 64 | 60 | 60 | 60 | met |
-| density_fast_mismatch, 6 samples at typ | 56 to 64 | 60 in each | | | met |
-| density_precise, ones of 96 | 56 to 64 | 60 | | | met |
-| ota1_pm_integration, deg | at least 55 | 73.1 | 75.7 | 68.4 | met on the schematic |
-| ota1_pm_hold, deg | at least 45 | 66.5 | 69.3 | 61.6 | met |
-| ota1_pm_cm, deg | at least 45 | 89.8 | 89.1 | 90.1 | met |
-| ota2_pm, deg | at least 45 | 79.5 | 79.5 | 78.4 | met |
-| ota2_pm_cm, deg | at least 45 | 90.1 | 89.4 | 90.4 | met |
+| density_fast, ones of 96 | 56 to 64 | 60 | 60 | 60 | met (scratch runs at slow) |
 | bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.056 | met |
-| th_sfdr, dB | at least 84 | 131.8 | 141.1 | 114.9 | met on the schematic |
 | wakeup, µs | at most 3 | 2.50 | 2.50 | 2.50 | met |
-| pd_current, µA | at most 2 | 0.018 | 0.016 | 0.203 | met |
-| power_fast, mW | at most 3.4 | 1.357 | | | met |
-| int1_settling (stretch), ns | at most 30 | 19.0 | 22.1 | 14.6 | met on the schematic |
-| model_sndr_precise, model_sndr_fast, model_agreement | | | | | model not built |
-| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | | | | | not built |
+| pd_current, µA | at most 2 | 0.018 | 0.016 | 0.205 | met |
+| th_sfdr, dB | at least 84 | 131.4 | 142.0 | 116.5 | schematic `signoff sim` runs; with the extracted leaves the slow run stops on a step too small, listed |
+| int1_settling (stretch), ns | at most 30 | 13.8 | 45.1 | | against a four-times-longer phase; missed at slow |
 
-The results of the project's own rows are listed in this table.
+The figures of the project's own rows are listed in this table.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| reset_tail1_margin, reset_tail2_margin, mV | at least 50 | 242, 318 | 172, 228 | 316, 412 | met |
-| reset_out1_cm, reset_out2_cm, mV | at most 20 | 11.6, 16.0 | 13.1, 11.4 | 14.7, 22.4 | open at fast (integrator 2) |
-| ota1_op_out, ota1_op_sum, ota1_op_boost, mV | at most 20 | 8.1, 0.7, 0.3 | 7.8, 0.3, 0.0 | 11.4, 2.3, 10.7 | met |
-| ota2_op_out, ota2_op_sum, ota2_op_boost, mV | at most 20 | 6.7, 1.0, 0.3 | 8.5, 0.7, 0.0 | 8.2, 2.4, 10.7 | met |
-| ota1_noise, µV rms (an estimate from .noise) | at most 12.6 | 9.13 | 8.26 | 9.66 | met |
-| ota_headroom at 1.08 V, mV | at least 50 | 16.6 | 72.5 | −37.1 | open at typ and fast |
+| plate_min, mV | at least −100 | −35.4 | −24.5 | −48.0 | met |
+| reset_out2_cm, mV | at most 20 | 5.8 | 5.9 | 6.9 | met (`signoff sim`) |
+| reset_out1_cm, mV | at most 20 | 9.0 | 24.1 | 3.0 | missed at slow (`signoff sim`), listed |
+| ready_vocm, ready_vcmi, mV | at most 10 | 5.2, 2.6 | 3.0, 1.1 | 7.1, 3.6 | met |
+| ready_out1_cm, ready_out2_cm, mV | at most 20 | 1.4, 3.7 | 4.0, 1.0 | 0.4, 10.9 | met |
+| ready_bias, % | at most 2 | 0.004 | 0.037 | 0.020 | met |
+| wakeup_ones, of 32 after ready | 19 to 21 | 20 | | | met at typ (`signoff sim`) |
+| quantizer decision at 1 mV, ns | at most 5 | 1.09 | 2.10 | 0.80 | met (`signoff sim`) |
+| quantizer_offset, mV, 20 samples | 3σ within ±20 | σ 4.58 | | | met (`signoff sim`) |
+| vref_droop, µV, precise mode | at most 200 | 144 | | | met |
+| int1_end_error, % | at most 0.1 | 0.019 | 0.37 | | missed at slow (`signoff sim`), listed |
 | switch_rc, ns | at most 5 | 2.08 | 3.78 | 1.96 | met |
-| switch_overdrive, mV | at least 150 | 213 | 156 | 255 | met |
-| quantizer_decision, ns | at most 5 | 0.74 | 1.49 | 0.51 | met |
-| quantizer_sign, errors | 0 | 0 | 0 | 0 | met |
-| int1_settling_phase, ns | at most 36 | 19.0 | 22.1 | 14.6 | met |
-| clock_gap12, clock_gap21, clock_gap_max, ns | 1 to 3 | 1.83, 1.70, 1.83 | 2.78, 2.59, 2.78 | 1.37, 1.26, 1.37 | met |
-| clock_lead1, clock_lead2, clock_lead_max, ns | 0.5 to 1.5 | 0.87, 0.98, 0.98 | 1.29, 1.26, 1.29 | 0.67, 0.81, 0.81 | met |
-| dout_setup, ns | at least 0 | 38.6 | 38.2 | 38.7 | met |
-| wakeup_ones, of 96 after ready | 56 to 64 | 60 | 60 | 60 | met |
-| vref_droop, µV, precise mode | at most 200 | 122 | | | met |
+| switch_overdrive, mV | at least 150 | | | | not measured with the extracted bootswitch, listed |
 
-The track-and-hold tolerance rerun (`make tracknhold-fine CORNER=typ`, a
-tenth of the tolerance and half the step) gave 131.77 dB against 131.81 dB
-at typ, a shift of 0.04 dB. It was run once by `signoff sim`, before the
-last changes to other blocks, and is not part of CI.
+The whole-modulator transient with a −3 dBFS sine (`make sim MODE=fast
+CORNER=typ INPUT=sine`) stopped at 8.457 µs on a step too small at the
+start of a clock edge with the earlier 5 ns step limit, so no transistor
+SNDR is recorded yet.
 
 ## 4 Running
 
@@ -142,4 +130,7 @@ The make targets are listed in this table.
 | `make test` | tests of the measurement scripts |
 | `make check` | `make test` and `make signoff` |
 | `make rtl` | builds the sequencer for d_cosim |
-| `make layout`, `make sndr`, `make datasheet` | not built yet, exit with an error |
+| `make sim MODE=fast CORNER=typ INPUT=sine` | whole modulator with a -3 dBFS sine at 87.5 kHz, 1024 outputs, prints the SNDR in 400 kHz (about 45 CPU-minutes, outside CI) |
+| `make layout` | draws bootswitch and int1_network with klayout.db into build/gds and writes their pictures in doc |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, logs in build/crossings (outside CI) |
+| `make sndr`, `make datasheet` | not built yet, exit with an error |
