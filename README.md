@@ -72,7 +72,7 @@ of the specification's rows are listed in this table.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| density_fast, ones of 96 | 56 to 64 | 60 | 60 | 60 | met (scratch runs at slow) |
+| density_fast, ones of 96 | 56 to 64 | 60 | 60 | 60 | met, and 60 in each of the 6 mismatch samples |
 | bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.056 | met |
 | wakeup, µs | at most 3 | 2.50 | 2.50 | 2.50 | met |
 | pd_current, µA | at most 2 | 0.018 | 0.016 | 0.205 | met |
