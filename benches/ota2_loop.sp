@@ -45,7 +45,8 @@ Xbias vdd 0 pd ibias1 ibias2 vcmi vocm bias
 
 Xboot2p vdd 0 x1p bot2p phi1 phi1b pd bootswitch
 Xboot2n vdd 0 x1n bot2n phi1 phi1b pd bootswitch
-Xnet2   vdd 0 bot2p bot2n sum2p sum2n x2p x2n vrefp vrefn vcmi vocm phi1 phi2
+Xvocm2  vdd 0 vocm bot2p bot2n phi2 phi2b pd vocmswitch
+Xnet2   vdd 0 bot2p bot2n sum2p sum2n x2p x2n vrefp vrefn vcmi phi1
 + phi1e phi2e selp selpb seln selnb rst rstb int2_network
 Xota2   vdd 0 sum2n sum2p o2p o2n ibias2 vocm phi1 phi1b phi2 phi2b pd ota
 
