@@ -102,18 +102,4 @@ Xs3np refan phi2b outn vdd sg13_lv_pmos w=1u l=0.13u
 Xs4nn refbn phi2 cmfb  vss sg13_lv_nmos w=1u l=1u
 Xs4np refbn phi2b cmfb vdd sg13_lv_pmos w=1u l=0.13u
 
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-
-Cwire_inp    inp    vss 3f
-Cwire_inn    inn    vss 3f
-Cwire_tail   tail   vss 5f
-Cwire_firstn firstn vss 5f
-Cwire_firstp firstp vss 5f
-Cwire_outp   outp   vss 5f
-Cwire_outn   outn   vss 5f
-Cwire_cmfb   cmfb   vss 3f
-Cwire_ibias  ibias  vss 3f
-
 .ends ota

@@ -15,12 +15,14 @@ import klayout.lay as lay
 import shapes
 import bootswitch
 import int1_network
+import ota
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CELLS = {
     "bootswitch":   bootswitch.draw,
     "int1_network": int1_network.draw,
+    "ota":          ota.draw,
 }
 
 

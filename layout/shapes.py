@@ -82,6 +82,24 @@ class Canvas:
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(self.dbu(x), self.dbu(y))))
         return variant
 
+    def place(self, name, x, y, rotation=0, **params):
+        """Kit PCell turned by a multiple of 90 degrees; returns the instance."""
+        variant = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        trans = db.Trans(rotation // 90, False, self.dbu(x), self.dbu(y))
+        return self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
+
+    def shapes_of(self, instance, layer):
+        """Boxes of a layer inside a placed instance, in micrometres."""
+        pair = LAYERS[layer] if isinstance(layer, str) else layer
+        index = self.layout.layer(*pair)
+        trans = instance.dcplx_trans
+        variant = self.layout.cell(instance.cell_index)
+        return [shape.dbox.transformed(trans) for shape in variant.shapes(index).each()
+                if shape.is_box()]
+
+    def bbox(self, instance):
+        return instance.dbbox()
+
     def via(self, x, y, bottom, top, bottom_pad=None, top_pad=None):
         """Stacked vias from metal bottom to metal top, islands in between."""
         low, high = METALS.index(bottom), METALS.index(top)
