@@ -38,8 +38,8 @@ STACK_GAP = 3.0
 BUSES = ["vss", "sump", "vdd", "sumn", "vcmi", "x1p", "x1n", "botp", "botn",
          "phi1", "phi1b", "pd", "ibias", "vocm", "phi2", "phi2b", "vrefp", "vrefn",
          "phi1e", "phi2e", "selp", "selpb", "seln", "selnb", "rst", "rstb", "vinp", "vinn"]
-BUS_PITCH = 1.0
-BUS_WIDTH = 0.4
+BUS_WIDTH = {"vdd": 1.2, "vss": 1.2}
+BUS_SPACE = 0.6
 BUS_START = -2.0
 
 
@@ -76,7 +76,10 @@ def take_labels(layout, cell):
         number, _ = shapes.LAYERS[metal]
         texts = layout.layer(number, 25)
         for shape in cell.shapes(texts).each():
-            ports[shape.text_string] = (metal, shape.text_dpos.x, shape.text_dpos.y)
+            x, y = shape.text_dpos.x, shape.text_dpos.y
+            widths = [wire.dbox.height() for wire in cell.shapes(layout.layer(number, 0)).each()
+                      if wire.is_box() and wire.dbox.contains(db.DPoint(x, y))]
+            ports[shape.text_string] = (metal, x, y, min(widths))
         cell.shapes(texts).clear()
         cell.shapes(layout.layer(number, 2)).clear()
     return ports
@@ -94,7 +97,11 @@ def draw_integrator1(layout):
         leaves[cell] = (leaf, order, take_labels(layout, leaf))
 
     canvas = shapes.Canvas(layout, "integrator1")
-    bus_x = {net: BUS_START - k * BUS_PITCH for k, net in enumerate(BUSES)}
+    bus_x, x = {}, BUS_START
+    for net in BUSES:
+        width = BUS_WIDTH.get(net, 0.4)
+        bus_x[net] = x - width / 2
+        x -= width + BUS_SPACE
     taps = {net: [] for net in BUSES}
 
     # leaves stacked, each port track carried left to its bus
@@ -106,10 +113,11 @@ def draw_integrator1(layout):
         dx, dy = -box.left, y - box.bottom
         canvas.cell.insert(db.CellInstArray(leaf.cell_index(), db.Trans(canvas.dbu(dx), canvas.dbu(dy))))
         for port, net in zip(order, nets):
-            metal, xp, yp = labels[port]
+            metal, xp, yp, width = labels[port]
             assert metal == "Metal3", f"{cell}.{port} is not on Metal3"
             xb, yb = bus_x[net], yp + dy
-            canvas.box("Metal3", xb - 0.2, yb - 0.15, xp + dx, yb + 0.15)
+            reach = BUS_WIDTH.get(net, 0.4) / 2
+            canvas.box("Metal3", xb - reach, yb - width / 2, xp + dx, yb + width / 2)
             canvas.square("Via2", xb, yb, 0.19)
             taps[net].append(yb)
         y += box.height() + STACK_GAP
@@ -117,8 +125,8 @@ def draw_integrator1(layout):
     # buses, each port of integrator1 labelled at its bus foot
     for net, ys in taps.items():
         assert ys, f"bus {net} has no tap"
-        xb = bus_x[net]
-        canvas.box("Metal2", xb - BUS_WIDTH / 2, min(ys) - 0.25, xb + BUS_WIDTH / 2, max(ys) + 0.25)
+        xb, half = bus_x[net], BUS_WIDTH.get(net, 0.4) / 2
+        canvas.box("Metal2", xb - half, min(ys) - 0.25, xb + half, max(ys) + 0.25)
         if net in ports:
             canvas.label(net, "Metal2", xb, min(ys))
     assert set(ports) <= set(BUSES)

@@ -77,6 +77,9 @@ TRACKS = ["vss", "inp", "tail", "inn", "vdd", "firstn", "loadg", "firstp", "tail
           "outp", "zp", "cmfb", "zn", "outn", "ibias", "pd", "pdb", "pdmid", "pdlow",
           "vocm", "refap", "refbp", None, "refbn", "refan", "phi1", "phi1b", "phi2", "phi2b"]
 
+# The supplies carry the whole OTA current, up to 0.7 mA in OTA1.
+SUPPLY_TRACKS = {"vdd": 1.0, "vss": 1.0}
+
 GROUP_GAP  = 1.5
 AXIS_GAP   = 2.5        # between the MIM edges either side of the axis
 CAP_GAP    = 2.5        # between MIM edges, Metal5 plates 1.3 um apart
@@ -277,7 +280,7 @@ def draw(layout):
     # channel above the rings
     nets = {pin[0] for pin in pins}
     assert nets <= set(TRACKS) - {None}, f"no track for {nets - set(TRACKS)}"
-    channel = Channel(canvas, max(box[3] for box in boxes) + 0.8, TRACKS)
+    channel = Channel(canvas, max(box[3] for box in boxes) + 0.8, TRACKS, SUPPLY_TRACKS)
     for net, xp, yp in pins:
         channel.drop(net, xp, yp)
 

@@ -241,11 +241,20 @@ def guarded_group(canvas, x, y, devices, tap, net):
 class Channel:
     """Horizontal Metal3 tracks, one a net, reached by Metal2 drops from below."""
 
-    def __init__(self, canvas, y0, nets):
+    def __init__(self, canvas, y0, nets, widths=None):
         self.canvas = canvas
-        self.y = {net: y0 + k * TRACK_PITCH for k, net in enumerate(nets) if net}
+        self.width = {net: (widths or {}).get(net, TRACK_WIDTH) for net in nets if net}
+        self.y = {}
+        y, below = y0, TRACK_WIDTH
+        for k, net in enumerate(nets):
+            width = self.width.get(net, TRACK_WIDTH)
+            if k:
+                y += max(TRACK_PITCH, (below + width) / 2 + TRACK_PITCH - TRACK_WIDTH)
+            if net:
+                self.y[net] = y
+            below = width
         self.span = {net: [] for net in self.y}
-        self.top = y0 + (len(nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+        self.top = y + below / 2
 
     def drop(self, net, x, y):
         """Metal2 from a Via1 at (x, y) up to the track of net."""
@@ -261,9 +270,9 @@ class Channel:
         for net, xs in self.span.items():
             if xs:
                 yt = self.y[net]
+                half = self.width[net] / 2
                 right = max(max(xs) + 0.2, min(xs) + 0.4)    # Metal3 minimum area
-                self.canvas.box("Metal3", min(xs) - 0.2, yt - TRACK_WIDTH / 2,
-                                right, yt + TRACK_WIDTH / 2)
+                self.canvas.box("Metal3", min(xs) - 0.2, yt - half, right, yt + half)
 
     def ports(self, nets):
         """Labels each port on its track, at the left end."""
