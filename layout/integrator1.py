@@ -133,6 +133,10 @@ def draw_integrator1(layout):
     return canvas.cell
 
 
+# ============================================================================
+# Output
+# ============================================================================
+
 CELLS = dict(LEAVES, integrator1=draw_integrator1)
 PICTURE_WIDTH = {"integrator1": 600}
 
