@@ -119,7 +119,7 @@ def draw_pair(canvas, x, y):
     of the b device below. The dummies have gate, drain and source on tail.
     Returns the pins and the outer ring box.
     """
-    (name_a, _, w, l, ng, nets_a, _), (name_b, _, w_b, l_b, ng_b, nets_b, _) = group("pair")
+    (_, _, w, l, ng, nets_a, _), (_, _, w_b, l_b, ng_b, nets_b, _) = group("pair")
     assert (w, l, ng) == (w_b, l_b, ng_b), "the pair halves must match"
     drain_a, gate_a, tail = nets_a
     drain_b, gate_b, _ = nets_b
@@ -216,7 +216,7 @@ def draw_resistors(canvas, channel, axis, y):
     top = y
     for side, sign in (("resistor_p", -1), ("resistor_n", 1)):
         edge = axis + sign * RES_INNER
-        for name, kind, w, l, _, nets, _ in group(side):
+        for _, kind, w, l, _, nets, _ in group(side):
             # R270 lays the PCell along x with its body from 0 to l
             start = edge if sign > 0 else edge - l
             instance = canvas.place(kind, start, y, rotation=270, w=f"{w:g}u", l=f"{l:g}u")
@@ -226,7 +226,7 @@ def draw_resistors(canvas, channel, axis, y):
                 xp, yp = pin.center().x, pin.center().y
                 canvas.via(xp, yp, "Metal1", "Metal4")
                 drop_from_above(canvas, channel, net, xp, yp, "Metal4")
-            top = max(top, canvas.bbox(instance).top)
+            top = max(top, instance.dbbox().top)
             edge = edge + sign * (l + RES_GAP)
     return top
 
@@ -235,7 +235,7 @@ def draw_caps(canvas, channel, axis, y):
     """MIM capacitors in one row, p side mirrored about the axis."""
     for side, sign in (("cap_p", -1), ("cap_n", 1)):
         edge = axis + sign * AXIS_GAP / 2
-        for name, kind, w, l, _, (top_net, bottom_net), _ in group(side):
+        for _, _, w, l, _, (top_net, bottom_net), _ in group(side):
             x0 = edge if sign > 0 else edge - w
             canvas.pcell("cmim", x0, y, w=f"{w:g}u", l=f"{l:g}u")
             drop_from_above(canvas, channel, top_net, edge + sign * TOP_TAB, y + 1.0, "TopMetal1")

@@ -97,9 +97,6 @@ class Canvas:
         return [shape.dbox.transformed(trans) for shape in variant.shapes(index).each()
                 if shape.is_box()]
 
-    def bbox(self, instance):
-        return instance.dbbox()
-
     def via(self, x, y, bottom, top, bottom_pad=None, top_pad=None):
         """Stacked vias from metal bottom to metal top, islands in between."""
         low, high = METALS.index(bottom), METALS.index(top)
