@@ -173,6 +173,22 @@ a deck as signoff wrote it, with one option or part changed.
     the bench's time, so it runs with steps of up to 2 ns, because only the
     end of its phase is read.
 
+11. **Looser step control still stops the fast-mode run.** In a 40-clock
+    scratch copy of modulator_dc_fast at typical (16 of reset, 24 after),
+    89% of the CPU time is device load. The deck takes 255 s for 16447
+    accepted and 6619 rejected time points, about 410 accepted points a
+    clock. trtol = 25 stopped it at 0.84 µs, reltol 3e-4 at 1.12 µs, and
+    both with xmu = 0.45 earlier still. A 10 mΩ series resistance in the
+    board capacitors of vdd and the references let trtol = 25 finish the
+    40 clocks in 168 s, and whole runs at typ and slow (`signoff sim`,
+    12.0 and 10.7 CPU-minutes, 60 ones each), but the fast-corner run
+    stopped at 1.74 µs. Gear steps at 1e-3 with chgtol = 1e-12 took only
+    70 points a clock and stopped at 2.40 µs; gmin = 1e-10, rshunt = 1e10 Ω
+    and first-order gear stopped earlier, and itl4 = 40 changed nothing.
+    Every stop names node vdd, also with the supply resistance at 1 µΩ,
+    so the named node is not where the iteration fails. The decks stay at
+    trapezoidal steps, reltol 1e-4 and a 2 ns step limit.
+
 ## 5 Layout
 
 1. **LVS failed on the ideal wire capacitors** of the drawn schematics. The
