@@ -76,7 +76,7 @@ Vpd      pd_src 0 0
 Rpd      pd_src pd 200
 
 * ============================================================================
-* Bootswitch, gate boosted
+* Bootstrapped switches, cells as simulated
 * ============================================================================
 
 * integrator 1 input onto Cs1, and x1 onto Cs2
@@ -87,6 +87,34 @@ Iboot_in b_boot_in 0 {1p * slope}
 Rboot_x  ramp_x a_boot_x 10
 Xboot_x  vdd 0 a_boot_x b_boot_x phi phib pd bootswitch
 Iboot_x  b_boot_x 0 {0.5p * slope}
+
+* integrator 2, Cs2 bottom plates to vocm. Both switches pass the one level.
+Rvocm    ramp_ocm a_vocm_p 10
+Vvocm    a_vocm_p a_vocm_n 0
+Xvocm    vdd 0 a_vocm_p b_vocm_p b_vocm_n phi phib pd vocmswitch
+Ivocm_p  b_vocm_p 0 {0.5p * slope}
+Ivocm_n  b_vocm_n 0 {0.5p * slope}
+
+* ============================================================================
+* Threshold replicas of the boosted switches
+* ============================================================================
+
+* A drawn cell is simulated from its extracted netlist, whose device names
+* follow the extractor, so the threshold of each boosted switch is read from
+* a schematic copy placed here. The copy's terminals follow the switch's own
+* through controlled sources, so it draws nothing from the circuit. Its gate
+* is the cell's boosted net, kept by name through extraction.
+.subckt threshold_replica gate drain source w=1u l=0.13u ng=1
+Egate   g 0 gate   0 1
+Edrain  d 0 drain  0 1
+Esource s 0 source 0 1
+Xn d g s 0 sg13_lv_nmos w={w} l={l} ng={ng}
+.ends threshold_replica
+
+Xrep_boot_in xboot_in.gate a_boot_in b_boot_in threshold_replica w=8u   l=0.13u ng=4
+Xrep_boot_x  xboot_x.gate  a_boot_x  b_boot_x  threshold_replica w=8u   l=0.13u ng=4
+Xrep_vocm_p  xvocm.gate    a_vocm_p  b_vocm_p  threshold_replica w=0.5u l=0.13u
+Xrep_vocm_n  xvocm.gate    a_vocm_n  b_vocm_n  threshold_replica w=0.5u l=0.13u
 
 * ============================================================================
 * Copies of the network and boost devices, sizes as in their cells
@@ -113,7 +141,7 @@ Xdacp_1 b_dacp_1 off a_dacp_1 vdd sg13_lv_pmos w=6u l=0.13u ng=2
 Idacp_1 b_dacp_1 0 {1p * slope}
 
 Rdacn_1 ramp_refn a_dacn_1 10
-Xdacn_1 b_dacn_1 on a_dacn_1 0 sg13_lv_nmos w=3u l=0.13u ng=2
+Xdacn_1 b_dacn_1 on a_dacn_1 0 sg13_lv_nmos w=1.5u l=0.13u
 Idacn_1 b_dacn_1 0 {1p * slope}
 
 Rrsts_1 ramp_cmi a_rsts_1 10
@@ -130,10 +158,6 @@ Rtop1_2 ramp_cmi a_top1_2 10
 Xtop1_2 b_top1_2 on a_top1_2 0 sg13_lv_nmos w=2u l=0.5u
 Itop1_2 b_top1_2 0 {0.75p * slope}
 
-Rcm_2   ramp_ocm a_cm_2 10
-Xcm_2   b_cm_2 on a_cm_2 0 sg13_lv_nmos w=12u l=5u ng=2
-Icm_2   b_cm_2 0 {0.5p * slope}
-
 Rdcm_2  ramp_cmi a_dcm_2 10
 Xdcm_2  b_dcm_2 on a_dcm_2 0 sg13_lv_nmos w=1u l=0.5u
 Idcm_2  b_dcm_2 0 {0.25p * slope}
@@ -143,7 +167,7 @@ Xdacp_2 b_dacp_2 off a_dacp_2 vdd sg13_lv_pmos w=2u l=0.13u
 Idacp_2 b_dacp_2 0 {0.25p * slope}
 
 Rdacn_2 ramp_refn a_dacn_2 10
-Xdacn_2 b_dacn_2 on a_dacn_2 0 sg13_lv_nmos w=1u l=0.13u
+Xdacn_2 b_dacn_2 on a_dacn_2 0 sg13_lv_nmos w=0.5u l=0.13u
 Idacn_2 b_dacn_2 0 {0.25p * slope}
 
 Rrsts_2 ramp_cmi a_rsts_2 10
@@ -155,17 +179,26 @@ Xrson_2 b_rsto_2 on  a_rsto_2 0   sg13_lv_nmos w=10u l=4u ng=2
 Xrsop_2 b_rsto_2 off a_rsto_2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 Irsto_2 b_rsto_2 0 {0.5p * slope}
 
+* ============================================================================
+* OTA common-mode feedback switches
+* ============================================================================
+
+* The CMFB switches of the OTA are being redrawn and join the sweep here,
+* each with its own ramp and load, its name in the list below and its
+* overdrive line. Until then signoff/pending keeps ota_cmfb_switches open.
+
 .control
-set switches = ( boot_in boot_x charge botoff top1_1 dacp_1 dacn_1 rsts_1 rsto_1 top1_2 cm_2 dcm_2 dacp_2 dacn_2 rsts_2 rsto_2 )
-save v(temp_probe) v(on) v(off) v(head2) v(xboot_in.gate) v(xboot_x.gate)
+set switches = ( boot_in boot_x vocm_p vocm_n charge botoff top1_1 dacp_1 dacn_1 rsts_1 rsto_1 top1_2 dcm_2 dacp_2 dacn_2 rsts_2 rsto_2 )
+save v(temp_probe) v(on) v(off) v(head2) v(xboot_in.gate) v(xboot_x.gate) v(xvocm.gate)
 foreach sw $switches
   save v(a_$sw) v(b_$sw)
 end
-save @n.xboot_in.xmain.nsg13_lv_nmos[vth] @n.xboot_x.xmain.nsg13_lv_nmos[vth]
+save @n.xrep_boot_in.xn.nsg13_lv_nmos[vth] @n.xrep_boot_x.xn.nsg13_lv_nmos[vth]
+save @n.xrep_vocm_p.xn.nsg13_lv_nmos[vth] @n.xrep_vocm_n.xn.nsg13_lv_nmos[vth]
 save @n.xcharge.nsg13_lv_pmos[vth] @n.xbotoff.nsg13_lv_nmos[vth]
 save @n.xtop1_1.nsg13_lv_nmos[vth] @n.xdacp_1.nsg13_lv_pmos[vth] @n.xdacn_1.nsg13_lv_nmos[vth]
 save @n.xrsts_1.nsg13_lv_nmos[vth] @n.xrson_1.nsg13_lv_nmos[vth] @n.xrsop_1.nsg13_lv_pmos[vth]
-save @n.xtop1_2.nsg13_lv_nmos[vth] @n.xcm_2.nsg13_lv_nmos[vth] @n.xdcm_2.nsg13_lv_nmos[vth]
+save @n.xtop1_2.nsg13_lv_nmos[vth] @n.xdcm_2.nsg13_lv_nmos[vth]
 save @n.xdacp_2.nsg13_lv_pmos[vth] @n.xdacn_2.nsg13_lv_nmos[vth]
 save @n.xrsts_2.nsg13_lv_nmos[vth] @n.xrson_2.nsg13_lv_nmos[vth] @n.xrsop_2.nsg13_lv_pmos[vth]
 
@@ -205,8 +238,10 @@ foreach pass 1 2
 
   * overdrive over the passed range, from the lower terminal of an NMOS and
   * the upper terminal of a PMOS
-  let od_boot_in = v(xboot_in.gate) - v(b_boot_in) - @n.xboot_in.xmain.nsg13_lv_nmos[vth]
-  let od_boot_x  = v(xboot_x.gate) - v(b_boot_x) - @n.xboot_x.xmain.nsg13_lv_nmos[vth]
+  let od_boot_in = v(xboot_in.gate) - v(b_boot_in) - @n.xrep_boot_in.xn.nsg13_lv_nmos[vth]
+  let od_boot_x  = v(xboot_x.gate) - v(b_boot_x) - @n.xrep_boot_x.xn.nsg13_lv_nmos[vth]
+  let od_vocm_p  = v(xvocm.gate) - v(b_vocm_p) - @n.xrep_vocm_p.xn.nsg13_lv_nmos[vth]
+  let od_vocm_n  = v(xvocm.gate) - v(b_vocm_n) - @n.xrep_vocm_n.xn.nsg13_lv_nmos[vth]
   let od_charge  = v(head2) - v(off) - abs(@n.xcharge.nsg13_lv_pmos[vth])
   let od_botoff  = v(on) - v(b_botoff) - @n.xbotoff.nsg13_lv_nmos[vth]
   let od_top1_1  = v(on) - v(b_top1_1) - @n.xtop1_1.nsg13_lv_nmos[vth]
@@ -217,7 +252,6 @@ foreach pass 1 2
   let odp        = v(a_rsto_1) - v(off) - abs(@n.xrsop_1.nsg13_lv_pmos[vth])
   let od_rsto_1  = (odn + odp + abs(odn - odp)) / 2
   let od_top1_2  = v(on) - v(b_top1_2) - @n.xtop1_2.nsg13_lv_nmos[vth]
-  let od_cm_2    = v(on) - v(b_cm_2) - @n.xcm_2.nsg13_lv_nmos[vth]
   let od_dcm_2   = v(on) - v(b_dcm_2) - @n.xdcm_2.nsg13_lv_nmos[vth]
   let od_dacp_2  = v(a_dacp_2) - v(off) - abs(@n.xdacp_2.nsg13_lv_pmos[vth])
   let od_dacn_2  = v(on) - v(b_dacn_2) - @n.xdacn_2.nsg13_lv_nmos[vth]
