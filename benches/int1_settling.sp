@@ -9,8 +9,10 @@
 .param vin_cm   = 0.4
 .param tclk     = 78.125n
 .param trst     = {12 * tclk + 2n}
-.param tstop    = {trst + 2.5 * tclk}
+.param stretch  = 1
+.param tstop    = {13.5 * tclk + stretch * tclk / 2}
 .csparam half   = {vdd / 2}
+.csparam trst_s = {trst}
 
 * ============================================================================
 * Bench sources
@@ -30,8 +32,13 @@ Rinp     vinp_src vinp 100
 Vinn_src vinn_src 0 {vin_cm - vin_diff / 2}
 Rinn     vinn_src vinn 100
 
-Vclk_src clk_src 0 pulse(0 {vdd} {tclk / 4} 100p 100p {tclk / 2 - 100p} {tclk})
-Rclk     clk_src clk 50
+* Phase 2 is the low half of clk. The thirteenth pulse is the phase 1 after
+* reset, and the low half that follows it holds the step. stretch lengthens
+* that half alone, so the two runs are the same circuit up to the step.
+Vclk_src  clk_head 0 pulse(0 {vdd} {tclk / 4} 100p 100p {tclk / 2 - 100p} {tclk} 13)
+Vclk_tail clk_src clk_head pulse(0 {vdd} {12.75 * tclk + stretch * tclk / 2} 100p 100p
++ {tclk / 2 - 100p} {tclk})
+Rclk      clk_src clk 50
 Vmode    mode_drive 0 {vdd}
 Rmode    mode_drive mode 200
 Vpd      pd_drive 0 0
@@ -59,23 +66,19 @@ Cdclk  dclk 0 10f
 * The boosted plates and floating capacitor groups have no DC path, and
 * the operating point failed at the slow corner, also with rshunt. Both runs
 * start from 0 V on every node (uic) and power up inside the reset.
-.param tmax = 0.5n
-.tran 0.05n {tstop} 0 {tmax} uic
+.tran 0.05n {tstop} 0 0.5n uic
 
 .control
 save v(x1p) v(x1n) v(phi2e)
 
 * ============================================================================
-* Reference, the same step with a phase four times as long
+* Reference, the same step with its phase four times as long
 * ============================================================================
 
-* only the end of its phase is read, so its steps may be longer
-alterparam tclk = 312.5n
-alterparam tmax = 5n
+alterparam stretch = 4
 reset
 run
-let trst_long = 12 * 312.5n + 2n
-meas tran t_start_long when v(phi2e)=$&half rise=1 td=$&trst_long
+meas tran t_start_long when v(phi2e)=$&half rise=1 td=$&trst_s
 meas tran t_end_long   when v(phi2e)=$&half fall=1 td=$&t_start_long
 let t_ref = t_end_long - 0.1n
 let x1_long = v(x1p) - v(x1n)
@@ -88,19 +91,19 @@ set begin_long = "$&x1_begin_long"
 * Step at the real clock
 * ============================================================================
 
-alterparam tclk = 78.125n
-alterparam tmax = 0.5n
+alterparam stretch = 1
 reset
 run
-let trst_real = 12 * 78.125n + 2n
-meas tran t_start when v(phi2e)=$&half rise=1 td=$&trst_real
+meas tran t_start when v(phi2e)=$&half rise=1 td=$&trst_s
 meas tran t_end   when v(phi2e)=$&half fall=1 td=$&t_start
 let x1 = v(x1p) - v(x1n)
 meas tran x1_begin find x1 at=$&t_start
 meas tran x1_end   find x1 at=$&t_end
-* The state at the start of the phase differs between the two runs, so the
-* long run gives the step, and the real run's end is judged against its own
-* start plus that step.
+
+* Both runs start the step from the same state, so an error that finite gain
+* leaves at the end of a long phase is in the reference too. The real run is
+* still judged against its own start plus the reference step, and the start
+* difference is printed to show that it is nil.
 let x1_begin_long = $begin_long
 let step   = $reference - x1_begin_long
 let x1_reference = x1_begin + step
@@ -125,10 +128,10 @@ else
 end
 
 let step_mv       = step * 1e3
-let start_diff_mv = (x1_begin - x1_begin_long) * 1e3
+let start_diff_uv = (x1_begin - x1_begin_long) * 1e6
 let end_error_pct = err_end / abs(step) * 100
 echo "step_mv = $&step_mv"
-echo "start_difference_mv = $&start_diff_mv"
+echo "start_difference_uv = $&start_diff_uv"
 echo "phase2_ns = $&phase_ns"
 echo "slew_ns = $&slew"
 echo "end_error_pct = $&end_error_pct"
