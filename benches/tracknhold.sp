@@ -12,7 +12,7 @@
 .param tedge    = 100p
 .param lead     = 12
 .param count    = 1024
-.param step_max = 10n
+.param step_max = 2n
 
 * held value is read after phi1e has opened the top plates, just before phi1
 .param tfirst   = {lead * tsample + twidth - 0.3n}
@@ -145,9 +145,9 @@ Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 
 * The output step equals the sampling period and the output starts at the
 * first sample, so linearize below lands exactly on the sampling instants.
-* step_max bounds only the flat parts of each phase, where 10 ns and 2 ns
-* gave the same samples within 0.5 uV rms of a run at a tenth of the
-* tolerance.
+* step_max bounds only the flat parts of each phase. It is 2 ns, as in the
+* whole-modulator decks, because a 3.5 ns step into a phi1 edge left the
+* first step of the edge without a Newton solution at the slow corner.
 .tran {tsample} {tlast + 1n} {tfirst} {step_max}
 
 .control
