@@ -1,4 +1,4 @@
-* switch_sweep.sp    on-resistance times load of every switch
+* switch_sweep.sp    on-resistance and gate overdrive of every switch
 * ----------------------------------------------------------------------------
 
 * Each switch passes a 1 V/us ramp over the range that it passes in the loop,
