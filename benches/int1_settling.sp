@@ -66,6 +66,10 @@ Cdclk  dclk 0 10f
 * The boosted plates and floating capacitor groups have no DC path, and
 * the operating point failed at the slow corner, also with rshunt. Both runs
 * start from 0 V on every node (uic) and power up inside the reset.
+* The reference capacitors start charged. From 0 V they were still 5 mV low
+* at the step (20 ohm and 10 nF), and their recovery in the long phase moved
+* x1 by 0.5 mV, which read as a slow settling tail.
+.ic v(vrefp)=0.8 v(vrefn)=0
 .tran 0.05n {tstop} 0 0.5n uic
 
 .control
