@@ -131,6 +131,6 @@ The make targets are listed in this table.
 | `make check` | `make test` and `make signoff` |
 | `make rtl` | builds the sequencer for d_cosim |
 | `make sim MODE=fast CORNER=typ INPUT=sine` | whole modulator with a -3 dBFS sine at 87.5 kHz, 1024 outputs, prints the SNDR in 400 kHz (about 45 CPU-minutes, outside CI) |
-| `make layout` | draws bootswitch and int1_network with klayout.db into build/gds and writes their pictures in doc |
+| `make layout` | draws bootswitch, int1_network, ota and their integrator1 assembly with klayout.db into build/gds and writes their pictures in doc |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, logs in build/crossings (outside CI) |
 | `make sndr`, `make datasheet` | not built yet, exit with an error |
