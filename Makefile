@@ -59,9 +59,19 @@ check: test signoff
 PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# GDS of the drawn cells in build/gds, pictures in doc
+DRAWN_LEAVES := bootswitch int1_network ota
+
+# GDS of the drawn cells in build/gds, pictures in doc, and the extracted
+# leaves with their fingers merged in build/merged. Magic's netlists are taken
+# through integrator1.toml, because the modulator's configuration names the
+# merged files and its extract would hand those back.
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/integrator1.py
+	signoff extract signoff/integrator1.toml $(DRAWN_LEAVES) --out build/merged/magic
+	@for cell in $(DRAWN_LEAVES); do \
+	    $(PYTHON) layout/merge_extracted.py $$cell build/extracted/$$cell.spice \
+	        circuit/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # ============================================================================
 # Crossings of the ranges, outside CI

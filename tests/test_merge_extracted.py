@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# test_merge_extracted.py    known answers for the finger merge
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "layout", "merge_extracted.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+LAYOUT = os.path.join(CASES, "merge_layout.spice")
+SCHEMATIC = os.path.join(CASES, "merge_schematic.spice")
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import merge_extracted  # noqa: E402
+
+number = merge_extracted.number
+
+
+def run(layout, schematic, output):
+    return subprocess.run([sys.executable, SCRIPT, "cell", str(layout), str(schematic), str(output)],
+                          capture_output=True, text=True)
+
+
+def devices(path):
+    """Instances and elements of the merged file by name: nets, model and parameters."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith(("*", ".")):
+                continue
+            nets = [word for word in words[1:] if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            found[words[0]] = (nets, parameters)
+    return found
+
+
+@pytest.fixture(scope="module")
+def merged(tmp_path_factory):
+    output = tmp_path_factory.mktemp("merge") / "cell.spice"
+    result = run(LAYOUT, SCHEMATIC, output)
+    assert result.returncode == 0, result.stderr
+    return devices(output)
+
+
+# ============================================================================
+# Merging
+# ============================================================================
+
+def test_three_fingers_make_one_device(merged):
+    nets, parameters = merged["Xsw"]
+    assert nets[:4] == ["a", "g", "b", "vss"]
+    assert number(parameters["w"]) == pytest.approx(6e-6)
+    assert parameters["ng"] == "3"
+    assert parameters["l"] == "0.5u"
+    assert parameters["pre_layout"] == "0"
+
+
+def test_turned_finger_adds_to_its_own_nets(merged):
+    # X1 has its drain on b, so its 0.38p drain area belongs to the source
+    # side of the merged device, which has its drain on a
+    _, parameters = merged["Xsw"]
+    assert number(parameters["ad"]) == pytest.approx((0.38 + 0.68 + 0.38) * 1e-12)
+    assert number(parameters["as"]) == pytest.approx((0.68 + 0.38 + 0.38) * 1e-12)
+    assert number(parameters["pd"]) == pytest.approx((2.38 + 4.68 + 2.38) * 1e-6)
+    assert number(parameters["ps"]) == pytest.approx((4.68 + 2.38 + 2.38) * 1e-6)
+
+
+def test_other_length_is_not_merged(merged):
+    _, parameters = merged["Xlong"]
+    assert number(parameters["w"]) == pytest.approx(1e-6)
+    assert number(parameters["l"]) == pytest.approx(1e-6)
+    assert parameters["ng"] == "1"
+
+
+def test_other_net_is_not_merged(merged):
+    nets, parameters = merged["Xside"]
+    assert nets[:4] == ["a", "g", "c", "vss"]
+    assert number(parameters["w"]) == pytest.approx(1e-6)
+
+
+def test_transistor_count(merged):
+    transistors = [name for name, (nets, _) in merged.items() if nets[-1].startswith("sg13_")]
+    assert sorted(transistors) == ["X5", "Xlong", "Xside", "Xsw"]
+
+
+def test_shorted_dummy_dropped(merged):
+    assert "X6" not in merged
+
+
+def test_passives_kept(merged):
+    assert merged["X7"] == (["a", "b", "cap_cmim"], {"l": "5u", "w": "5u"})
+    assert merged["R0"][0] == ["c", "0", "1e15"]
+
+
+def test_parallel_wire_capacitors_summed(merged):
+    assert number(merged["Cw0"][0][2]) == pytest.approx(3e-16)
+    assert "Cw1" not in merged
+    assert number(merged["Cw2"][0][2]) == pytest.approx(5e-17)
+
+
+# ============================================================================
+# Names from the schematic
+# ============================================================================
+
+def test_name_taken_with_source_and_drain_either_way(merged):
+    # Xlong is written b g a in the schematic
+    assert merged["Xlong"][0][:4] == ["a", "g", "b", "vss"]
+
+
+def test_two_schematic_devices_fit_so_no_name(merged):
+    assert "X5" in merged
+    assert "Xup1" not in merged and "Xup2" not in merged
+
+
+def test_width_two_percent_off_takes_no_name(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    with open(SCHEMATIC) as handle:
+        schematic.write_text(handle.read().replace("w=1.005u", "w=1.02u"))
+    output = tmp_path / "cell.spice"
+    result = run(LAYOUT, schematic, output)
+    assert result.returncode == 0, result.stderr
+    found = devices(output)
+    assert "Xside" not in found
+    assert found["X4"][0][:4] == ["a", "g", "c", "vss"]
+
+
+# ============================================================================
+# Bad input
+# ============================================================================
+
+def test_missing_input_fails(tmp_path):
+    result = run(tmp_path / "absent.spice", SCHEMATIC, tmp_path / "cell.spice")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert not (tmp_path / "cell.spice").exists()
+
+
+def test_truncated_input_fails(tmp_path):
+    result = run(os.path.join(CASES, "merge_garbled.spice"), SCHEMATIC, tmp_path / "cell.spice")
+    assert result.returncode != 0
+    assert "no .ends" in result.stderr
+    assert not (tmp_path / "cell.spice").exists()
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X0 a g b vss sg13_lv_nmos w=2u pre_layout=0", "without l"),
+    ("X0 a g b vss sg13_lv_nmos w=u2 l=0.5u", "not a number"),
+    ("X0 a g b vss sg13_lv_nmos w= l=0.5u", "garbled parameter"),
+    ("Cw0 a b", "garbled capacitor"),
+])
+def test_garbled_line_fails(tmp_path, line, message):
+    layout = tmp_path / "layout.spice"
+    layout.write_text(f".subckt cell vdd vss a b c g q\n{line}\n.ends cell\n")
+    result = run(layout, SCHEMATIC, tmp_path / "cell.spice")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_other_cell_fails(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "ota", LAYOUT, SCHEMATIC, tmp_path / "ota.spice"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no .subckt ota" in result.stderr
