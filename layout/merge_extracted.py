@@ -107,16 +107,19 @@ class Transistor:
         for key in ("w", "l"):
             if key not in self.parameters:
                 raise NetlistError(f"transistor without {key}: {line}")
-        self.multiplier = number(self.parameters.get("m", "1"))
+        self.multiplier = int(round(number(self.parameters.get("m", "1"))))
+        self.fingers = int(round(number(self.parameters.get("ng", "1"))))
         self.width = number(self.parameters["w"]) * self.multiplier
         self.length = number(self.parameters["l"])
-        self.fingers = int(round(number(self.parameters.get("ng", "1"))))
 
-    def group_key(self):
+    def group_key(self, form):
         others = tuple(sorted((key, value) for key, value in self.parameters.items()
                               if key not in SUMMED and key not in ("l", "ng", "m")))
-        return (self.model, round(self.length * 1e12), self.gate, self.bulk,
-                frozenset((self.drain, self.source)), others)
+        key = (self.model, round(self.length * 1e12), self.gate, self.bulk,
+               frozenset((self.drain, self.source)), others)
+        if form == "m":
+            key += (round(self.width / self.multiplier * 1e12), self.fingers)
+        return key
 
     def is_shorted_dummy(self):
         return len({self.drain, self.gate, self.source, self.bulk}) == 1
@@ -127,13 +130,13 @@ class Transistor:
 # ============================================================================
 
 class Merged:
-    def __init__(self, first):
+    def __init__(self, first, form):
         self.members = [first]
+        self.form = form
         self.model = first.model
         self.drain, self.gate, self.source, self.bulk = (
             first.drain, first.gate, first.source, first.bulk)
         self.name = first.name
-        self.order = [key for key in first.parameters]
 
     def add(self, transistor):
         self.members.append(transistor)
@@ -157,31 +160,42 @@ class Merged:
         return self.members[0].length
 
     def line(self):
+        first = self.members[0]
         present = {key for member in self.members for key in member.parameters}
-        parameters = dict(self.members[0].parameters)
+        instances = sum(member.multiplier for member in self.members)
+        share = 1 if self.form == "ng" else instances
+
+        parameters = dict(first.parameters)
         for key, (unit, scale) in SUMMED.items():
             if key in present or SWAPPED.get(key) in present:
-                parameters[key] = f"{self.total(key) / scale:.6g}{unit}"
-        parameters["ng"] = str(sum(member.fingers for member in self.members))
+                parameters[key] = f"{self.total(key) / share / scale:.8g}{unit}"
+        if self.form == "ng":
+            parameters["ng"] = str(sum(member.fingers * member.multiplier
+                                       for member in self.members))
+            parameters.pop("m", None)
+        else:
+            parameters["ng"] = str(first.fingers)
+            parameters["m"] = str(instances)
 
-        order = [key for key in self.order if key != "m"]
+        order = [key for key in first.parameters if key in parameters]
         order += [key for key in SUMMED if key in parameters and key not in order]
-        if "ng" not in order:
-            order.insert(order.index("l") + 1, "ng")
+        for key in ("m", "ng"):
+            if key in parameters and key not in order:
+                order.insert(order.index("l") + 1, key)
         text = " ".join(f"{key}={parameters[key]}" for key in order)
         return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} {text}"
 
 
-def merge_transistors(transistors):
+def merge_transistors(transistors, form):
     groups = {}
     for transistor in transistors:
         if transistor.is_shorted_dummy():
             continue
-        key = transistor.group_key()
+        key = transistor.group_key(form)
         if key in groups:
             groups[key].add(transistor)
         else:
-            groups[key] = Merged(transistor)
+            groups[key] = Merged(transistor, form)
     return list(groups.values())
 
 
@@ -260,7 +274,7 @@ def take_names(merged, references):
 # Netlist
 # ============================================================================
 
-def merge(extracted, schematic, cell):
+def merge(extracted, schematic, cell, form="m"):
     header, body = subcircuit(extracted, cell)
     transistors, capacitors, others = [], [], []
     for line in body:
@@ -275,7 +289,7 @@ def merge(extracted, schematic, cell):
     if not transistors and not capacitors and not others:
         raise NetlistError(f"{extracted}: .subckt {cell} is empty")
 
-    merged = merge_transistors(transistors)
+    merged = merge_transistors(transistors, form)
     references = schematic_transistors(schematic, cell)
     take_names(merged, references)
     schematic_names = {reference.name for reference in references}
@@ -300,10 +314,14 @@ def main():
     parser.add_argument("extracted", help="flat netlist from signoff extract")
     parser.add_argument("schematic", help="schematic netlist of the cell")
     parser.add_argument("output")
+    parser.add_argument("--form", choices=("m", "ng"), default="m",
+                        help="m: the finger width with m set to the finger count (the default); "
+                             "ng: the summed width with ng fingers")
     args = parser.parse_args()
 
     try:
-        text, (fingers, devices, named) = merge(args.extracted, args.schematic, args.cell)
+        text, (fingers, devices, named) = merge(args.extracted, args.schematic, args.cell,
+                                                args.form)
     except NetlistError as error:
         print(f"merge_extracted: {error}", file=sys.stderr)
         return 1

@@ -19,9 +19,9 @@ import merge_extracted  # noqa: E402
 number = merge_extracted.number
 
 
-def run(layout, schematic, output):
-    return subprocess.run([sys.executable, SCRIPT, "cell", str(layout), str(schematic), str(output)],
-                          capture_output=True, text=True)
+def run(layout, schematic, output, form="m"):
+    return subprocess.run([sys.executable, SCRIPT, "cell", str(layout), str(schematic), str(output),
+                           "--form", form], capture_output=True, text=True)
 
 
 def devices(path):
@@ -38,52 +38,95 @@ def devices(path):
     return found
 
 
-@pytest.fixture(scope="module")
-def merged(tmp_path_factory):
-    output = tmp_path_factory.mktemp("merge") / "cell.spice"
-    result = run(LAYOUT, SCHEMATIC, output)
+def merge_case(directory, form):
+    output = directory / f"cell_{form}.spice"
+    result = run(LAYOUT, SCHEMATIC, output, form)
     assert result.returncode == 0, result.stderr
     return devices(output)
+
+
+@pytest.fixture(scope="module")
+def merged(tmp_path_factory):
+    return merge_case(tmp_path_factory.mktemp("merge"), "m")
+
+
+@pytest.fixture(scope="module")
+def merged_ng(tmp_path_factory):
+    return merge_case(tmp_path_factory.mktemp("merge"), "ng")
 
 
 # ============================================================================
 # Merging
 # ============================================================================
 
-def test_three_fingers_make_one_device(merged):
+def test_three_fingers_make_one_instance_with_m(merged):
     nets, parameters = merged["Xsw"]
     assert nets[:4] == ["a", "g", "b", "vss"]
-    assert number(parameters["w"]) == pytest.approx(6e-6)
-    assert parameters["ng"] == "3"
+    assert number(parameters["w"]) == pytest.approx(2e-6)
+    assert parameters["m"] == "3"
+    assert parameters["ng"] == "1"
     assert parameters["l"] == "0.5u"
     assert parameters["pre_layout"] == "0"
 
 
-def test_turned_finger_adds_to_its_own_nets(merged):
-    # X1 has its drain on b, so its 0.38p drain area belongs to the source
-    # side of the merged device, which has its drain on a
-    _, parameters = merged["Xsw"]
-    assert number(parameters["ad"]) == pytest.approx((0.38 + 0.68 + 0.38) * 1e-12)
-    assert number(parameters["as"]) == pytest.approx((0.68 + 0.38 + 0.38) * 1e-12)
-    assert number(parameters["pd"]) == pytest.approx((2.38 + 4.68 + 2.38) * 1e-6)
-    assert number(parameters["ps"]) == pytest.approx((4.68 + 2.38 + 2.38) * 1e-6)
+def test_three_fingers_make_one_device_with_ng(merged_ng):
+    nets, parameters = merged_ng["Xsw"]
+    assert nets[:4] == ["a", "g", "b", "vss"]
+    assert number(parameters["w"]) == pytest.approx(6e-6)
+    assert parameters["ng"] == "3"
+    assert "m" not in parameters
 
 
-def test_other_length_is_not_merged(merged):
-    _, parameters = merged["Xlong"]
+# X1 has its drain on b, so its 0.38p drain area belongs to the source side
+# of the merged device, which has its drain on a
+TOTALS = {"ad": (0.38 + 0.68 + 0.38) * 1e-12, "as": (0.68 + 0.38 + 0.38) * 1e-12,
+          "pd": (2.38 + 4.68 + 2.38) * 1e-6, "ps": (4.68 + 2.38 + 2.38) * 1e-6}
+
+
+@pytest.mark.parametrize("key", sorted(TOTALS))
+def test_turned_finger_adds_to_its_own_nets(merged, merged_ng, key):
+    assert number(merged_ng["Xsw"][1][key]) == pytest.approx(TOTALS[key])
+    assert number(merged["Xsw"][1][key]) * 3 == pytest.approx(TOTALS[key])
+
+
+def test_unequal_fingers(tmp_path):
+    layout = tmp_path / "layout.spice"
+    layout.write_text(".subckt cell vdd vss a b c g q\n"
+                      "X0 a g b vss sg13_lv_nmos ad=0.68p as=0.68p w=2u l=0.5u\n"
+                      "X1 b g a vss sg13_lv_nmos ad=0.34p as=0.34p w=1u l=0.5u\n"
+                      ".ends cell\n")
+    assert run(layout, SCHEMATIC, tmp_path / "m.spice", "m").returncode == 0
+    assert run(layout, SCHEMATIC, tmp_path / "ng.spice", "ng").returncode == 0
+
+    # m keeps each finger width, so the two stay apart
+    found = devices(tmp_path / "m.spice")
+    assert sorted(number(parameters["w"]) for _, parameters in found.values()) == \
+        pytest.approx([1e-6, 2e-6])
+
+    found = devices(tmp_path / "ng.spice")
+    assert len(found) == 1
+    (_, parameters), = found.values()
+    assert number(parameters["w"]) == pytest.approx(3e-6)
+    assert parameters["ng"] == "2"
+
+
+def test_other_length_is_not_merged(merged_ng):
+    _, parameters = merged_ng["Xlong"]
     assert number(parameters["w"]) == pytest.approx(1e-6)
     assert number(parameters["l"]) == pytest.approx(1e-6)
     assert parameters["ng"] == "1"
 
 
-def test_other_net_is_not_merged(merged):
-    nets, parameters = merged["Xside"]
+def test_other_net_is_not_merged(merged_ng):
+    nets, parameters = merged_ng["Xside"]
     assert nets[:4] == ["a", "g", "c", "vss"]
     assert number(parameters["w"]) == pytest.approx(1e-6)
 
 
-def test_transistor_count(merged):
-    transistors = [name for name, (nets, _) in merged.items() if nets[-1].startswith("sg13_")]
+@pytest.mark.parametrize("form", ["m", "ng"])
+def test_transistor_count(tmp_path, form):
+    found = merge_case(tmp_path, form)
+    transistors = [name for name, (nets, _) in found.items() if nets[-1].startswith("sg13_")]
     assert sorted(transistors) == ["X5", "Xlong", "Xside", "Xsw"]
 
 
@@ -114,6 +157,10 @@ def test_name_taken_with_source_and_drain_either_way(merged):
 def test_two_schematic_devices_fit_so_no_name(merged):
     assert "X5" in merged
     assert "Xup1" not in merged and "Xup2" not in merged
+
+
+def test_name_matched_on_total_width(merged_ng):
+    assert "Xsw" in merged_ng
 
 
 def test_width_two_percent_off_takes_no_name(tmp_path):
