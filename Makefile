@@ -64,13 +64,20 @@ DRAWN_LEAVES := bootswitch int1_network ota
 # GDS of the drawn cells in build/gds, pictures in doc, and the extracted
 # leaves with their fingers merged in build/merged. Magic's netlists are taken
 # through integrator1.toml, because the modulator's configuration names the
-# merged files and its extract would hand those back.
+# merged files and its extract would hand those back. A leaf that fails LVS
+# gets no netlist and the drawing still succeeds, so that signoff's lvs check
+# reports it (the planted layout faults rely on this).
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/integrator1.py
-	signoff extract signoff/integrator1.toml $(DRAWN_LEAVES) --out build/merged/magic
+	rm -f $(DRAWN_LEAVES:%=build/extracted/%.spice) $(DRAWN_LEAVES:%=build/merged/%.spice)
+	-signoff extract signoff/integrator1.toml $(DRAWN_LEAVES) --out build/merged/magic
 	@for cell in $(DRAWN_LEAVES); do \
-	    $(PYTHON) layout/merge_extracted.py $$cell build/extracted/$$cell.spice \
-	        circuit/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	    if [ -f build/extracted/$$cell.spice ]; then \
+	        $(PYTHON) layout/merge_extracted.py $$cell build/extracted/$$cell.spice \
+	            circuit/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	    else \
+	        echo "$$cell: not extracted, so build/merged/$$cell.spice is not written"; \
+	    fi; \
 	done
 
 # ============================================================================
