@@ -6,6 +6,7 @@
 import argparse
 import re
 import sys
+from collections import Counter
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -121,6 +122,9 @@ class Transistor:
             key += (round(self.width / self.multiplier * 1e12), self.fingers)
         return key
 
+    # Only a dummy with all four terminals on one net is dropped. It carries
+    # no current or charge, and signoff's LVS drops it as well. One with its
+    # own bulk keeps its junctions on the net.
     def is_shorted_dummy(self):
         return len({self.drain, self.gate, self.source, self.bulk}) == 1
 
@@ -245,29 +249,28 @@ def matches(device, reference):
             and abs(device.width - reference.width) <= W_TOLERANCE * reference.width)
 
 
-def take_names(merged, references):
-    candidates = {id(device): [ref for ref in references if matches(device, ref)]
-                  for device in merged}
-    claimed = {}
-    for device in merged:
-        for reference in candidates[id(device)]:
-            claimed.setdefault(reference.name, []).append(device)
+def take_names(merged, references, reserved):
+    """Gives each merged device the name of the one schematic device it fits
+    and that no other merged device fits. Returns the devices so named."""
+    fits = {id(device): [reference.name for reference in references
+                         if matches(device, reference)] for device in merged}
+    claims = Counter(name for names in fits.values() for name in names)
 
-    taken = set()
+    named = []
     for device in merged:
-        found = candidates[id(device)]
-        if len(found) == 1 and len(claimed[found[0].name]) == 1:
-            device.name = found[0].name
-            taken.add(device.name.lower())
+        names = fits[id(device)]
+        if len(names) == 1 and claims[names[0]] == 1 and names[0].lower() not in reserved:
+            device.name = names[0]
+            named.append(device)
 
+    taken = set(reserved) | {device.name.lower() for device in named}
     for device in merged:
-        if device.name in {ref.name for ref in candidates[id(device)]}:
+        if device in named:
             continue
-        name = device.name
-        while name.lower() in taken:
-            name += "_x"
-        device.name = name
-        taken.add(name.lower())
+        while device.name.lower() in taken:
+            device.name += "_x"
+        taken.add(device.name.lower())
+    return named
 
 
 # ============================================================================
@@ -291,8 +294,8 @@ def merge(extracted, schematic, cell, form="m"):
 
     merged = merge_transistors(transistors, form)
     references = schematic_transistors(schematic, cell)
-    take_names(merged, references)
-    schematic_names = {reference.name for reference in references}
+    reserved = {line.split()[0].lower() for line in others + capacitors}
+    named = take_names(merged, references, reserved)
 
     # schematic order first, so the file reads like the schematic
     rank = {reference.name: index for index, reference in enumerate(references)}
@@ -303,8 +306,7 @@ def merge(extracted, schematic, cell, form="m"):
     lines += others
     lines += merge_capacitors(capacitors)
     lines.append(f".ends {cell}")
-    summary = (len(transistors), len(merged),
-               sum(1 for device in merged if device.name in schematic_names))
+    summary = (len(transistors), len(merged), len(named))
     return "\n".join(lines) + "\n", summary
 
 
@@ -314,6 +316,10 @@ def main():
     parser.add_argument("extracted", help="flat netlist from signoff extract")
     parser.add_argument("schematic", help="schematic netlist of the cell")
     parser.add_argument("output")
+    # The kit divides the outer fringe capacitance (cfrw) of a device by ng, so
+    # the summed width with ng gave OTA1 about 1 degree more phase margin than
+    # Magic's one device a finger. With m the merged netlist simulates as
+    # Magic's.
     parser.add_argument("--form", choices=("m", "ng"), default="m",
                         help="m: the finger width with m set to the finger count (the default); "
                              "ng: the summed width with ng fingers")
