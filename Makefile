@@ -74,7 +74,7 @@ layout:
 	@for cell in $(DRAWN_LEAVES); do \
 	    if [ -f build/extracted/$$cell.spice ]; then \
 	        $(PYTHON) layout/merge_extracted.py $$cell build/extracted/$$cell.spice \
-	            circuit/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	            circuit/$$cell.spice build/merged/$$cell.spice --form ng || exit 1; \
 	    else \
 	        echo "$$cell: not extracted, so build/merged/$$cell.spice is not written"; \
 	    fi; \
