@@ -66,6 +66,19 @@ a deck as signoff wrote it, with one option or part changed.
    integrator 1, 10/4 µm in integrator 2) and the Cs2 vocm switch is
    12/5 µm.
 
+4. **switch_sweep read the extracted bootswitch's threshold from a device
+   name** that extraction splits into four fingers, so the overdrive read
+   0.6 to 2.2 mV. Each boosted switch's threshold now comes from a
+   schematic replica in the bench whose terminals follow the switch through
+   controlled sources, and the vocm pair is in the sweep. A quarter-size
+   boost capacitor in a scratch copy reads −36 mV, so the figure can fail.
+   The sweep's copies of the DAC NMOS had also drifted from the cells (3 µm
+   and 1 µm against 1.5 µm and 0.5 µm) and were corrected.
+5. **tracknhold stopped on a step too small at 61.875 µs at slow**, exactly
+   on a phi1 edge after a 3.49 ns step, with every node at a normal level.
+   The KLU solver moved the stop to 94.531 µs, again on a phi1 edge. A 2 ns
+   step limit, as in the whole-modulator decks, lets every corner finish.
+
 ## 3 Clock generator and quantizer
 
 1. **Quantizer hysteresis.** The NAND latch loaded the StrongARM outputs
@@ -189,6 +202,21 @@ a deck as signoff wrote it, with one option or part changed.
     so the named node is not where the iteration fails. The decks stay at
     trapezoidal steps, reltol 1e-4 and a 2 ns step limit.
 
+12. **int1_settling compared against a run whose whole clock was four
+    times slower**, so the two runs started 106 mV apart. Only the measured
+    phase is stretched now. The recovery of the 10 nF reference capacitors
+    from a `uic` start (vrefp 794.6 mV rising to 797.3 mV) then read as a
+    settling tail at typical, until the bench started them charged. The
+    summing-node error of about 577 µV is a finite-gain error, the same in
+    both runs.
+13. **reset_out1_cm reads 24 mV at slow with the schematic int1_network
+    too** (23.9 mV against 24.2 mV extracted). At the end of reset OTA1's
+    CMFB gate sits 28.4 mV below ibias1, because the output stage needs
+    that gate voltage to carry the drivers' current, and the CMFB only
+    shifts levels through capacitors. A scratch copy with the reference
+    moved by −28 mV gave +2.5 mV. The mend belongs in the OTA (a reference
+    from a replica of one output-stage unit).
+
 ## 5 Layout
 
 1. **LVS failed on the ideal wire capacitors** of the drawn schematics. The
@@ -208,3 +236,21 @@ a deck as signoff wrote it, with one option or part changed.
    90 fF to outp alone, an unequal OTA load, so they were dropped.
 6. **Two `signoff sim` runs of one bench share a folder**, and the second
    stops with an error. Each needs its own `--out`.
+7. **The input-pair rings were drawn 58 µm too wide**, because the strip
+   positions read from the placed PCell were already absolute and the
+   origin was added again. DRC and LVS passed, and only the picture showed
+   it.
+8. **outp and outn ran either side of cmfb with unequal spans** (48.6 fF
+   against 27.1 fF). The mirrored zp and zn tracks now sit between them
+   (14.1 and 15.1 fF). The refap to refbp coupling is 37.5 fF against
+   20.0 fF on the n side, which touches only the common-mode loop and was
+   left.
+9. **Magic's netlist has one device a finger with numbered names.** The OTA
+   went from 34 transistors to 151, the fast-mode modulator run took 1530
+   CPU-seconds at typical against 954 with the fingers merged, and every
+   bench probe of a device parameter lost its device. make layout now
+   merges the fingers back (layout/merge_extracted.py) and names each
+   merged device after the one schematic device that it matches.
+10. **A schematic-only fault patch changed nothing once the OTA was
+    extracted**, because the benches simulate the layout. The Miller
+    capacitor fault now patches the layout script too and rebuilds it.
