@@ -58,11 +58,13 @@ Iinjp 0 x2p dc 0 ac 0
 Iinjn 0 x2n dc 0 ac 0
 
 * ============================================================================
-* Load: quantizer input
+* Load: quantizer
 * ============================================================================
 
-Cquantp x2p 0 20f
-Cquantn x2n 0 20f
+* The comparator's input pair (4 um2 of gate each side) loads each output
+* with 51 fF while strobe (phi1) is high and 10 fF while it is low, the
+* figures of a scratch .ac of the cell at typical.
+Xquant vdd 0 x2p x2n phi1 rst pd dout doutb quantizer
 
 * ============================================================================
 * Bench-only DC paths of capacitor-only nodes
