@@ -5,12 +5,13 @@
 .param hold   = 0
 .param vin_cm = 0.4
 .param kboost = 0.86
+.param cm_step = 0
 .param sum_cm = {vdd / 4}
 .param rsum   = 1meg
 .param rnoise = 1e12
 .csparam tclk_s = {tclk}
 .csparam vdd_s = {vdd}
-.csparam tstop_s = {12 * tclk}
+.csparam tstop_s = {25 * tclk}
 .csparam t_end2_s = {10 * tclk + 74.5n}
 .csparam t_end1_s = {11 * tclk + 35n}
 .csparam t_mid2_s = {10 * tclk + 58.5n}
@@ -57,8 +58,8 @@ Xota1   vdd 0 sum1n sum1p o1p o1n ibias1 vocm phi1 phi1b phi2 phi2b pd ota
 * sources close the loop for .op and the transient.
 Vinjp x1p o1p dc 0 ac 0
 Vinjn x1n o1n dc 0 ac 0
-Iinjp 0 x1p dc 0 ac 0
-Iinjn 0 x1n dc 0 ac 0
+Iinjp 0 x1p dc 0 ac 0 pulse(0 {cm_step} {4 * tclk + 10n} 100p 100p 1 2)
+Iinjn 0 x1n dc 0 ac 0 pulse(0 {cm_step} {4 * tclk + 10n} 100p 100p 1 2)
 
 * ============================================================================
 * Load: integrator 2 sampling network
@@ -81,8 +82,9 @@ Rx2n x2n vocm 1k
 * which the capacitors alone leave open.
 * Poles: summing nodes 1 Mohm on about 5 pF (30 kHz) and boosted plates
 * 1 Mohm on 0.3 pF (500 kHz), each more than two decades below the
-* differential crossover. The CMFB node (1 Mohm on about 1 pF) is not, and
-* the common-mode note below says what that means for pm_cm_deg. The CMFB
+* differential crossover. The CMFB node (1 Mohm on about 1 pF) is not, so
+* its path acts in .op and .ac alone and is open in the transients, where
+* pm_cm_deg is measured. The CMFB
 * target is the steady state of the switched-capacitor network, and the
 * boost target is the charge left on the boost capacitor after it shares
 * with the gate.
@@ -100,8 +102,10 @@ Rdc_sum1n sum1n_target sum1n {rsum} noisy=0
 Rdc_sum2p sum2p vcmi 10meg noisy=0
 Rdc_sum2n sum2n vcmi 10meg noisy=0
 
-Bdc_cmfb cmfb_target 0 v = v(ibias1) + (v(x1p) + v(x1n)) / 2 - v(vocm)
-Rdc_cmfb cmfb_target xota1.cmfb 1meg noisy=0
+* the CMFB path conducts in .op and .ac and opens 1 ns into every transient
+Vdc_cmfb cmfb_path 0 pwl(0 1 1n 1 2n 0)
+Bdc_cmfb 0 xota1.cmfb i = v(cmfb_path) *
++ (v(ibias1) + (v(x1p) + v(x1n)) / 2 - v(vocm) - v(xota1.cmfb)) / 1meg
 
 Bdc_b1p b1p_target 0 v = v(xboot1p.boostbot) + kboost * vdd
 Bdc_b1n b1n_target 0 v = v(xboot1n.boostbot) + kboost * vdd
@@ -163,58 +167,154 @@ Rchk_ideal chk_ideal 0 100k
 set pi_deg = 57.29577951
 
 * ============================================================================
-* Operating point against the clocked transient
+* Clocked transients
 * ============================================================================
-* The transient starts in phase 1. Phase 2 is sampled just before phi2e
-* falls in cycle 10, phase 1 just before phi1e falls in cycle 11. The boost
-* capacitor is recharged in every phase 2, so the boosted level that the
-* transient reaches sets the target of the bench-only path for .op. The
+* Both runs start in phase 1 from the phase-1 operating point, and the bench
+* path to the CMFB node opens 1 ns later, so the switched-capacitor CMFB alone
+* holds the output common mode. The second run adds the common-mode step.
+*
+* Operating point. Phase 2 is sampled just before phi2e falls in cycle 10,
+* phase 1 just before phi1e falls in cycle 11, both in the first run. The
+* boost capacitor is recharged in every phase 2, so the boosted level that
+* the transient reaches sets the target of the bench-only path for .op. The
 * summing-node target of each phase is the mean over the second half of
 * that phase.
+*
+* Common-mode step. From 10 ns into cycle 4, 1u flows into each output.
+* That is the gross common-mode charge that the network draws from each
+* output in one cycle (cm_charge_fc at typical), spread over the cycle. The
+* response is the output common mode of the second run less that of the
+* first, sampled at the end of both phases for 21 cycles, so the 2-cycle DAC
+* pattern and the drift after the path opens drop out. Both runs use a
+* tenth of the usual reltol, because at 1e-4 the two runs differ by 5 uV to
+* 15 uV of solver noise against a response of 0.4 mV to 0.5 mV.
 
-alterparam hold = 1
-alterparam kboost = 0.86
-reset
-save v(o1p) v(o1n) v(sum1p) v(sum1n) v(xboot2p.gate) v(x1p)
-tran 0.1n $&tstop_s
-let out_cm = (v(o1p) + v(o1n)) / 2
-let sum_cm = (v(sum1p) + v(sum1n)) / 2
-let boost  = v(xboot2p.gate) - v(x1p)
-meas tran ota1_out_cm_tr_0 find out_cm at=$&t_end2_s
-meas tran ota1_sum_cm_tr_0 find sum_cm at=$&t_end2_s
-meas tran ota1_out_cm_tr_1 find out_cm at=$&t_end1_s
-meas tran ota1_sum_cm_tr_1 find sum_cm at=$&t_end1_s
-meas tran ota1_boost_tr_1  find boost  at=$&t_end1_s
-meas tran ota1_sum_cm_mean_0 avg sum_cm from=$&t_mid2_s to=$&t_end2_s
-meas tran ota1_sum_cm_mean_1 avg sum_cm from=$&t_mid1_s to=$&t_end1_s
-foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 sum_cm_mean_0 sum_cm_mean_1
-  let value = ota1_$name
-  set $name = "$&value"
+set runs = ( 0 1u )
+set run = 0
+foreach step $runs
+  alterparam hold = 1
+  alterparam kboost = 0.86
+  alterparam cm_step = $step
+  reset
+  option reltol=1e-5
+  save v(o1p) v(o1n) v(vocm) v(sum1p) v(sum1n) v(xboot2p.gate) v(x1p) i(vinjp) i(vinjn)
+  tran 0.1n $&tstop_s 0 0.5n
+  let out_cm = (v(o1p) + v(o1n)) / 2
+  let cm_error = 1e3 * (out_cm - v(vocm))
+  if $run = 0
+    let sum_cm = (v(sum1p) + v(sum1n)) / 2
+    let boost  = v(xboot2p.gate) - v(x1p)
+    let cm_current = (i(vinjp) + i(vinjn)) / 2
+    meas tran ota1_out_cm_tr_0 find out_cm at=$&t_end2_s
+    meas tran ota1_sum_cm_tr_0 find sum_cm at=$&t_end2_s
+    meas tran ota1_out_cm_tr_1 find out_cm at=$&t_end1_s
+    meas tran ota1_sum_cm_tr_1 find sum_cm at=$&t_end1_s
+    meas tran ota1_boost_tr_1  find boost  at=$&t_end1_s
+    meas tran ota1_sum_cm_mean_0 avg sum_cm from=$&t_mid2_s to=$&t_end2_s
+    meas tran ota1_sum_cm_mean_1 avg sum_cm from=$&t_mid1_s to=$&t_end1_s
+    let t_from = t_end1_s - tclk_s
+    meas tran ota1_cm_charge_2 integ cm_current from=$&t_from to=$&t_end2_s
+    meas tran ota1_cm_charge_1 integ cm_current from=$&t_end2_s to=$&t_end1_s
+    foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 sum_cm_mean_0 sum_cm_mean_1
+      let value = ota1_$name
+      set $name = "$&value"
+    end
+    let value = 1e15 * (abs(ota1_cm_charge_1) + abs(ota1_cm_charge_2))
+    set cm_charge_value = "$&value"
+  end
+
+  * phase ends of cycles 4 to 24
+  let cycle = 0
+  let sampled1 = vector(21)
+  let sampled2 = vector(21)
+  while cycle < 21
+    let t_sample1 = (cycle + 4) * tclk_s + 35n
+    let t_sample2 = (cycle + 4) * tclk_s + 74.5n
+    meas tran sample1 find cm_error at=$&t_sample1
+    meas tran sample2 find cm_error at=$&t_sample2
+    let sampled1[cycle] = sample1
+    let sampled2[cycle] = sample2
+    let cycle = cycle + 1
+  end
+  if $run = 0
+    set refplot = $curplot
+  end
+  set run = 1
 end
+let resp1 = sampled1 - {$refplot}.sampled1
+let resp2 = sampled2 - {$refplot}.sampled2
 
-let value = ota1_boost_tr_1 / $&vdd_s
+* ============================================================================
+* Common-mode step response
+* ============================================================================
+* The final value is the mean of the last four cycles. Overshoot is the
+* excursion on the far side of the final value against the largest one on
+* the near side, so a response that settles without crossing reads about 0.
+* The per-cycle error ratio a comes from two 5-cycle windows, which needs no
+* final value: a^5 = (r[11] - r[6]) / (r[6] - r[1]), with r[m] the response
+* m cycles after the step and the sign kept. A first-order sampled loop with
+* ratio a has a loop gain k = 1 - a per cycle and a phase margin of
+* 90 - asin(k/2) degrees. A ratio at or beyond +-1 (no decay, growth, or
+* ringing that does not die out) reads 0 degrees. Each phase end gives its
+* own figures, and the worse is printed.
+
+let pm_cm = 90
+let decay = -1
+let overshoot = 0
+foreach phase 1 2
+  let resp = resp$phase
+  let final = mean(resp[17,20])
+  let near = vecmax(resp - final)
+  let far  = vecmax(final - resp)
+  if far > near
+    let near = far
+    let far  = vecmax(resp - final)
+  end
+  let value = 0
+  if near > 0
+    let value = 100 * far / near
+  end
+  if value > overshoot
+    let overshoot = value
+  end
+
+  let early = resp[6] - resp[1]
+  let late  = resp[11] - resp[6]
+  let ratio = 1
+  if early ne 0
+    let ratio = late / early
+  end
+  let magnitude = abs(ratio) ^ 0.2
+  let per_cycle = ((ratio gt 0) - (ratio lt 0)) * magnitude
+  if per_cycle > decay
+    let decay = per_cycle
+  end
+  let value = 0
+  if abs(per_cycle) < 1
+    let half_k = (1 - per_cycle) / 2
+    let value = 90 - atan(half_k / sqrt(1 - half_k ^ 2)) * $pi_deg
+  end
+  if value < pm_cm
+    let pm_cm = value
+  end
+  let value = final
+  set cm_final_$phase = "$&value"
+end
+set pm_cm_value = "$&pm_cm"
+set overshoot_value = "$&overshoot"
+set decay_value = "$&decay"
+
+let value = $boost_tr_1 / $&vdd_s
 alterparam kboost = $&value
 
 * ============================================================================
 * Loop gain in both phases
 * ============================================================================
 * Tv from the voltage run, Ti from the current run, and
-* T = (Tv Ti - 1) / (Tv + Ti + 2), differential and common mode.
-*
-* Common-mode note. In .ac the CMFB switches are frozen, so the CM loop
-* closes at low frequency only through the bench path to the CMFB node, and
-* its crossover follows that path. At typ the integration-phase crossover
-* was 172 kHz, 17.6 kHz and 1.75 kHz for 1, 10 and 100 Mohm, with margins
-* of 91, 92 and 94 degrees (89, 92 and 93 in the sampling phase). The sense
-* capacitors alone stay below 0 dB (-31 dB at 100 kHz with 100 Mohm), so
-* the loop has one dominant pole whatever sets it. pm_cm_deg shows that the
-* OTA adds no second pole near the CM crossover. It is not the margin of the
-* clocked loop, which a transient checked instead. At typ, with the path at
-* 100 Mohm so that only the switched capacitors act, a 10 uA common-mode
-* step into each output raised the output CM by 6.6 mV, peaked at 8.3 mV
-* one cycle later and fell to 5.2 mV within about 10 cycles, with no
-* undershoot or ringing. At slow the same step gave 6.5 mV, a 10.1 mV peak
-* and 6.4 mV after about 10 cycles, again without ringing.
+* T = (Tv Ti - 1) / (Tv + Ti + 2), differential mode. The bench path to the
+* CMFB node holds the output common mode here, because .ac freezes the
+* switches and the sense capacitors alone leave the CMFB node without a DC
+* level.
 
 foreach phase 0 1
   alterparam hold = $phase
@@ -234,46 +334,37 @@ foreach phase 0 1
   let value = v(xboot2p.gate) - v(x1p)
   set boost_op_$phase = "$&value"
 
-  foreach mode 1 -1
-    alter vinjp acmag = 1
-    alter vinjn acmag = $mode
-    alter iinjp acmag = 0
-    alter iinjn acmag = 0
-    ac dec 20 1k 10g
-    let tv = -(v(o1p) + $mode * v(o1n)) / (v(x1p) + $mode * v(x1n))
-    let gain_db = db((v(o1p) - v(o1n)) / (v(sum1n) - v(sum1p)))
-    set vplot = $curplot
+  alter vinjp acmag = 1
+  alter vinjn acmag = -1
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  ac dec 20 1k 10g
+  let tv = -(v(o1p) - v(o1n)) / (v(x1p) - v(x1n))
+  let gain_db = db((v(o1p) - v(o1n)) / (v(sum1n) - v(sum1p)))
+  set vplot = $curplot
 
-    alter vinjp acmag = 0
-    alter vinjn acmag = 0
-    alter iinjp acmag = 1
-    alter iinjn acmag = $mode
-    ac dec 20 1k 10g
-    let ia = i(vinjp) + $mode * i(vinjn)
-    let ti = ia / (2 - ia)
-    let tv = {$vplot}.tv
-    let loop = (tv * ti - 1) / (tv + ti + 2)
-    let loop_db = db(loop)
-    let loop_ph = cph(loop) * $pi_deg
-    if $mode < 0
-      meas ac ota1_cross_dm_$phase when loop_db=0 cross=last
-      meas ac ota1_phase_dm_$phase find loop_ph when loop_db=0 cross=last
-      let value = 180 + ota1_phase_dm_$phase
-      set pm_dm_$phase = "$&value"
-      let gain_db = {$vplot}.gain_db
-      meas ac ota1_gain_db_$phase find gain_db at=1k
-      meas ac ota1_gain_1mhz_db_$phase find gain_db at=1meg
-      let value = ota1_gain_db_$phase
-      set gain_$phase = "$&value"
-      let value = 10^(ota1_gain_1mhz_db_$phase / 20)
-      set unity_$phase = "$&value"
-    else
-      meas ac ota1_cross_cm_$phase when loop_db=0 cross=last
-      meas ac ota1_phase_cm_$phase find loop_ph when loop_db=0 cross=last
-      let value = 180 + ota1_phase_cm_$phase
-      set pm_cm_$phase = "$&value"
-    end
-  end
+  alter vinjp acmag = 0
+  alter vinjn acmag = 0
+  alter iinjp acmag = 1
+  alter iinjn acmag = -1
+  ac dec 20 1k 10g
+  let ia = i(vinjp) - i(vinjn)
+  let ti = ia / (2 - ia)
+  let tv = {$vplot}.tv
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_ph = cph(loop) * $pi_deg
+  meas ac ota1_cross_dm_$phase when loop_db=0 cross=last
+  meas ac ota1_phase_dm_$phase find loop_ph when loop_db=0 cross=last
+  let value = 180 + ota1_phase_dm_$phase
+  set pm_dm_$phase = "$&value"
+  let gain_db = {$vplot}.gain_db
+  meas ac ota1_gain_db_$phase find gain_db at=1k
+  meas ac ota1_gain_1mhz_db_$phase find gain_db at=1meg
+  let value = ota1_gain_db_$phase
+  set gain_$phase = "$&value"
+  let value = 10^(ota1_gain_1mhz_db_$phase / 20)
+  set unity_$phase = "$&value"
 end
 
 * ============================================================================
@@ -338,14 +429,14 @@ let e_boost = 1e3 * abs($boost_op_1 - $boost_tr_1)
 * Figures
 * ============================================================================
 
-let pm_cm = $pm_cm_0
-if $pm_cm_1 < $pm_cm_0
-  let pm_cm = $pm_cm_1
-end
 let gbw = $unity_0
 echo "pm_integration_deg = $pm_dm_0"
 echo "pm_hold_deg = $pm_dm_1"
-echo "pm_cm_deg = $&pm_cm"
+echo "pm_cm_deg = $pm_cm_value"
+echo "cm_overshoot_pct = $overshoot_value"
+echo "cm_decay_per_cycle = $decay_value"
+echo "cm_final_mv = $cm_final_2"
+echo "cm_charge_fc = $cm_charge_value"
 echo "gbw_mhz = $&gbw"
 echo "dc_gain_db = $gain_0"
 echo "op_out_cm_error_mv = $&e_out"
