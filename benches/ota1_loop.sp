@@ -5,6 +5,7 @@
 .param hold   = 0
 .param vin_cm = 0.4
 .param kboost = 0.86
+.param kcmfb  = 0.65
 .param cm_step = 0
 .param sum_cm = {vdd / 4}
 .param rsum   = 1meg
@@ -105,7 +106,19 @@ Rdc_sum2n sum2n vcmi 10meg noisy=0
 * the CMFB path conducts in .op and .ac and opens 1 ns into every transient
 Vdc_cmfb cmfb_path 0 pwl(0 1 1n 1 2n 0)
 Bdc_cmfb 0 xota1.cmfb i = v(cmfb_path) *
-+ (v(ibias1) + (v(x1p) + v(x1n)) / 2 - v(vocm) - v(xota1.cmfb)) / 1meg
++ (v(xota1.cmref) + (v(x1p) + v(x1n)) / 2 - v(vocm) - v(xota1.cmfb)) / 1meg
+
+* CMFB gate boosters, targets as for the boosted plates
+Bdc_ocm 0 xota1.top_ocm i = v(cmfb_path) *
++ (v(xota1.bot_ocm) + kcmfb * vdd - v(xota1.top_ocm)) / 1meg
+Bdc_ref1 0 xota1.top_ref1 i = v(cmfb_path) *
++ (v(xota1.bot_ref1) + kcmfb * vdd - v(xota1.top_ref1)) / 1meg
+Bdc_ref2 0 xota1.top_ref2 i = v(cmfb_path) *
++ (v(xota1.bot_ref2) + kcmfb * vdd - v(xota1.top_ref2)) / 1meg
+Bdc_outp 0 xota1.top_outp i = v(cmfb_path) *
++ (v(xota1.bot_outp) + kcmfb * vdd - v(xota1.top_outp)) / 1meg
+Bdc_outn 0 xota1.top_outn i = v(cmfb_path) *
++ (v(xota1.bot_outn) + kcmfb * vdd - v(xota1.top_outn)) / 1meg
 
 Bdc_b1p b1p_target 0 v = v(xboot1p.boostbot) + kboost * vdd
 Bdc_b1n b1n_target 0 v = v(xboot1n.boostbot) + kboost * vdd
@@ -197,7 +210,17 @@ foreach step $runs
   alterparam cm_step = $step
   reset
   option reltol=1e-5
-  save v(o1p) v(o1n) v(vocm) v(sum1p) v(sum1n) v(xboot2p.gate) v(x1p) i(vinjp) i(vinjn)
+  save v(o1p) v(o1n) v(vocm) v(xota1.gate_outp) v(sum1p) v(sum1n) v(xboot2p.gate) v(x1p) i(vinjp) i(vinjn)
+  if $run = 0
+    foreach tag ocm ref1 ref2 outp outn
+      save v(xota1.gate_$tag) v(xota1.top_$tag) v(xota1.bot_$tag) v(xota1.pgate_$tag)
+      save v(xota1.gatelow_$tag) v(xota1.topdrain_$tag)
+    end
+    foreach node boostsupply refap refan refbp refbn cmfb cmref
+      save v(xota1.$node)
+    end
+    save v(vdd) v(phi1) v(phi1b) v(phi2) v(phi2b)
+  end
   tran 0.1n $&tstop_s 0 0.5n
   let out_cm = (v(o1p) + v(o1n)) / 2
   let cm_error = 1e3 * (out_cm - v(vocm))
@@ -210,17 +233,59 @@ foreach step $runs
     meas tran ota1_out_cm_tr_1 find out_cm at=$&t_end1_s
     meas tran ota1_sum_cm_tr_1 find sum_cm at=$&t_end1_s
     meas tran ota1_boost_tr_1  find boost  at=$&t_end1_s
+    let cmfb_boost = v(xota1.gate_outp) - v(o1p)
+    meas tran ota1_cmfb_boost_tr_0 find cmfb_boost at=$&t_end2_s
     meas tran ota1_sum_cm_mean_0 avg sum_cm from=$&t_mid2_s to=$&t_end2_s
     meas tran ota1_sum_cm_mean_1 avg sum_cm from=$&t_mid1_s to=$&t_end1_s
     let t_from = t_end1_s - tclk_s
     meas tran ota1_cm_charge_2 integ cm_current from=$&t_from to=$&t_end2_s
     meas tran ota1_cm_charge_1 integ cm_current from=$&t_end2_s to=$&t_end1_s
-    foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 sum_cm_mean_0 sum_cm_mean_1
+    foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 cmfb_boost_tr_0 sum_cm_mean_0 sum_cm_mean_1
       let value = ota1_$name
       set $name = "$&value"
     end
     let value = 1e15 * (abs(ota1_cm_charge_1) + abs(ota1_cm_charge_2))
     set cm_charge_value = "$&value"
+
+    * oxide stress of the CMFB switches and their boosters, largest gate
+    * to source or gate to drain at any instant
+    let stress = 0
+    set tags       = ( ocm ref1 ref2 outp outn )
+    set levels     = ( vocm xota1.cmref xota1.cmref o1p o1n )
+    set clocks     = ( phi1 phi1 phi2 phi2 phi2 )
+    set clocks_bar = ( phi1b phi1b phi2b phi2b phi2b )
+    let booster = 1
+    while booster le 5
+      set tag       = $tags[$&booster]
+      set level     = $levels[$&booster]
+      set clock     = $clocks[$&booster]
+      set clock_bar = $clocks_bar[$&booster]
+      let gate    = v(xota1.gate_$tag)
+      let top     = v(xota1.top_$tag)
+      let bottom  = v(xota1.bot_$tag)
+      let pgate   = v(xota1.pgate_$tag)
+      let gatelow = v(xota1.gatelow_$tag)
+      let topdrain = v(xota1.topdrain_$tag)
+      let supply  = v(xota1.boostsupply)
+      let phi     = v($clock)
+      let phib    = v($clock_bar)
+      let in_level = v($level)
+      foreach pair gate-bottom gate-in_level gate-pgate gate-supply gate-top pgate-top v(vdd)-gate v(vdd)-gatelow v(vdd)-top v(vdd)-topdrain phi-top phi-pgate phi-bottom phib-bottom phib-gatelow
+        let value = vecmax(abs($pair))
+        if value > stress
+          let stress = value
+        end
+      end
+      let booster = booster + 1
+    end
+    foreach pair v(xota1.gate_ocm)-v(vocm) v(xota1.gate_ocm)-v(xota1.refap) v(xota1.gate_ocm)-v(xota1.refan) v(xota1.gate_ref1)-v(xota1.cmref) v(xota1.gate_ref1)-v(xota1.refbp) v(xota1.gate_ref1)-v(xota1.refbn) v(xota1.gate_ref2)-v(xota1.cmfb) v(xota1.gate_ref2)-v(xota1.refbp) v(xota1.gate_ref2)-v(xota1.refbn) v(xota1.gate_outp)-v(xota1.refap) v(xota1.gate_outn)-v(xota1.refan)
+      let value = vecmax(abs($pair))
+      if value > stress
+        let stress = value
+      end
+    end
+    let value = 1e3 * ($&vdd_s - stress)
+    set oxide_margin_value = "$&value"
   end
 
   * phase ends of cycles 4 to 24
@@ -248,8 +313,8 @@ let resp2 = sampled2 - {$refplot}.sampled2
 * Common-mode step response
 * ============================================================================
 * The final value is the mean of the last four cycles. Overshoot is the
-* excursion on the far side of the final value against the largest one on
-* the near side, so a response that settles without crossing reads about 0.
+* largest excursion past the final value after the peak deviation, against
+* that peak, so a response that settles without crossing reads about 0.
 * The per-cycle error ratio a comes from two 5-cycle windows, which needs no
 * final value: a^5 = (r[11] - r[6]) / (r[6] - r[1]), with r[m] the response
 * m cycles after the step and the sign kept. A first-order sampled loop with
@@ -264,15 +329,29 @@ let overshoot = 0
 foreach phase 1 2
   let resp = resp$phase
   let final = mean(resp[17,20])
-  let near = vecmax(resp - final)
-  let far  = vecmax(final - resp)
-  if far > near
-    let near = far
-    let far  = vecmax(resp - final)
+  let deviation = resp - final
+  let peak = 0
+  let peak_index = 0
+  let index = 0
+  while index < 21
+    if abs(deviation[index]) > abs(peak)
+      let peak = deviation[index]
+      let peak_index = index
+    end
+    let index = index + 1
+  end
+  let far = 0
+  let index = peak_index
+  while index < 21
+    let value = -deviation[index] * ((peak gt 0) - (peak lt 0))
+    if value > far
+      let far = value
+    end
+    let index = index + 1
   end
   let value = 0
-  if near > 0
-    let value = 100 * far / near
+  if abs(peak) > 0
+    let value = 100 * far / abs(peak)
   end
   if value > overshoot
     let overshoot = value
@@ -306,6 +385,8 @@ set decay_value = "$&decay"
 
 let value = $boost_tr_1 / $&vdd_s
 alterparam kboost = $&value
+let value = $cmfb_boost_tr_0 / $&vdd_s
+alterparam kcmfb = $&value
 
 * ============================================================================
 * Loop gain in both phases
@@ -437,6 +518,7 @@ echo "cm_overshoot_pct = $overshoot_value"
 echo "cm_decay_per_cycle = $decay_value"
 echo "cm_final_mv = $cm_final_2"
 echo "cm_charge_fc = $cm_charge_value"
+echo "cmfb_oxide_margin_mv = $oxide_margin_value"
 echo "gbw_mhz = $&gbw"
 echo "dc_gain_db = $gain_0"
 echo "op_out_cm_error_mv = $&e_out"

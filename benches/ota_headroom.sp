@@ -77,8 +77,20 @@ Rdc_sum1n sum1n_target sum1n 1meg
 Rdc_sum2p sum2p vcmi 10meg
 Rdc_sum2n sum2n vcmi 10meg
 
-Bdc_cmfb cmfb_target 0 v = v(ibias1) + (v(x1p) + v(x1n)) / 2 - v(vocm)
+Bdc_cmfb cmfb_target 0 v = v(xota1.cmref) + (v(x1p) + v(x1n)) / 2 - v(vocm)
 Rdc_cmfb cmfb_target xota1.cmfb 1meg
+
+* CMFB gate boosters, about 0.65 vdd above the level while on
+Bdc_ocm ocm_target 0 v = v(xota1.bot_ocm) + 0.65 * vdd
+Rdc_ocm ocm_target xota1.top_ocm 1meg
+Bdc_ref1 ref1_target 0 v = v(xota1.bot_ref1) + 0.65 * vdd
+Rdc_ref1 ref1_target xota1.top_ref1 1meg
+Bdc_ref2 ref2_target 0 v = v(xota1.bot_ref2) + 0.65 * vdd
+Rdc_ref2 ref2_target xota1.top_ref2 1meg
+Bdc_outp outp_target 0 v = v(xota1.bot_outp) + 0.65 * vdd
+Rdc_outp outp_target xota1.top_outp 1meg
+Bdc_outn outn_target 0 v = v(xota1.bot_outn) + 0.65 * vdd
+Rdc_outn outn_target xota1.top_outn 1meg
 
 Bdc_b1p b1p_target 0 v = v(xboot1p.boostbot) + kboost * vdd
 Bdc_b1n b1n_target 0 v = v(xboot1n.boostbot) + kboost * vdd
@@ -165,8 +177,9 @@ foreach phase 0 1
     let h_drv2 = abs(@n.xota1.xdrv2.nsg13_lv_nmos[vds]) - abs(@n.xota1.xdrv2.nsg13_lv_nmos[vdss])
     let h_src1 = abs(@n.xota1.xsrc1.nsg13_lv_pmos[vds]) - abs(@n.xota1.xsrc1.nsg13_lv_pmos[vdss])
     let h_src2 = abs(@n.xota1.xsrc2.nsg13_lv_pmos[vds]) - abs(@n.xota1.xsrc2.nsg13_lv_pmos[vdss])
+    let h_cmsink = abs(@n.xota1.xcmsink.nsg13_lv_nmos[vds]) - abs(@n.xota1.xcmsink.nsg13_lv_nmos[vdss])
 
-    foreach device in1 in2 tail ld1 ld2 drv1 drv2 src1 src2
+    foreach device in1 in2 tail ld1 ld2 drv1 drv2 src1 src2 cmsink
       let value = h_$device
       if value < $worst
         set worst = "$&value"
