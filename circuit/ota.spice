@@ -45,8 +45,8 @@ Xin2 firstp inn tail tail sg13_lv_pmos w=240u l=1u ng=24   $ matched to Xin1
 
 * The gates see the first-stage common mode through Rcm, so the loads hold it
 * at one Vgs while the differential gain is kept.
-Xld1 firstn loadg vss vss sg13_lv_nmos w=24u l=1.5u ng=4   $ 80 uA, long for flicker
-Xld2 firstp loadg vss vss sg13_lv_nmos w=24u l=1.5u ng=4   $ 80 uA
+Xld1 firstn loadg vss vss sg13_lv_nmos w=72u l=1u ng=12   $ 80 uA, wide for VDSAT and flicker
+Xld2 firstp loadg vss vss sg13_lv_nmos w=72u l=1u ng=12   $ 80 uA
 Xrcm1 firstn loadg vss rhigh w=0.5u l=100u               $ about 270 kohm, above the stage rout
 Xrcm2 firstp loadg vss rhigh w=0.5u l=100u               $ matched to Xrcm1
 Xccm1 firstn loadg cap_cmim w=5u l=5u                    $ keeps the CM sense fast
@@ -56,18 +56,20 @@ Xccm2 firstp loadg cap_cmim w=5u l=5u                    $ matched to Xccm1
 * Second stage
 * ============================================================================
 
-* same L as the loads, so the output current tracks them at every corner
-Xdrv1 outp firstn vss vss sg13_lv_nmos w=78u l=1.5u ng=13 $ 3.25 times the load, 260 uA
-Xdrv2 outn firstp vss vss sg13_lv_nmos w=78u l=1.5u ng=13 $ 260 uA
-Xsrc1 outp cmfb   vdd vdd sg13_lv_pmos w=52u l=0.5u ng=13 $ 13 units of Xcmref, set by the CMFB
-Xsrc2 outn cmfb   vdd vdd sg13_lv_pmos w=52u l=0.5u ng=13 $ matched to Xsrc1
+* Same L as the loads, so the output current tracks them at every corner.
+* Both output devices are wide for a VDSAT near 0.17 V at ff, 85 C, because
+* at 1.08 V each keeps only 0.23 V when the output swings 0.31 V from vocm.
+Xdrv1 outp firstn vss vss sg13_lv_nmos w=234u l=1u ng=39 $ 3.25 times the load, 260 uA
+Xdrv2 outn firstp vss vss sg13_lv_nmos w=234u l=1u ng=39 $ 260 uA
+Xsrc1 outp cmfb   vdd vdd sg13_lv_pmos w=260u l=0.5u ng=65 $ 13 units of Xcmref
+Xsrc2 outn cmfb   vdd vdd sg13_lv_pmos w=260u l=0.5u ng=65 $ matched to Xsrc1
 
 * CMFB reference level. Xcmsink copies a quarter of a load current, which is
 * 1/13 of a driver current, into a diode of the Xsrc unit. Its gate voltage is
 * then the CMFB level at which Xsrc carries what Xdrv sinks, whatever the
 * width of Xsrc.
-Xcmref  cmref cmref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2   $ one Xsrc unit
-Xcmsink cmref loadg vss vss sg13_lv_nmos w=6u l=1.5u          $ a quarter of Xld1, 20 uA
+Xcmref  cmref cmref vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5   $ one Xsrc unit
+Xcmsink cmref loadg vss vss sg13_lv_nmos w=18u l=1u ng=3    $ a quarter of Xld1, 20 uA
 
 * ============================================================================
 * Miller compensation
