@@ -193,7 +193,7 @@ set pi_deg = 57.29577951
 * summing-node target of each phase is the mean over the second half of
 * that phase.
 *
-* Common-mode step. From 10 ns into cycle 4, 1u flows into each output.
+* Common-mode step. From 10 ns into cycle 4, 1 uA flows into each output.
 * That is the gross common-mode charge that the network draws from each
 * output in one cycle (cm_charge_fc at typical), spread over the cycle. The
 * response is the output common mode of the second run less that of the
