@@ -50,6 +50,37 @@ a deck as signoff wrote it, with one option or part changed.
     integrator 2's long vocm switches into a 15 kΩ, 2 pF divider. The string
     is now 4 × 5 kΩ with 10 pF on each level.
 
+13. **The common-mode margin came from the bench.** ota1_loop and ota2_loop
+    now open the bench path to the CMFB node 1 ns into the transient and
+    step a common-mode current into both outputs (77 fC a cycle for OTA1,
+    38 fC for OTA2, the gross charge that the network draws from each
+    output). The response is the difference of a run with and without the
+    step, sampled at both phase ends for 21 cycles. With reltol 1e-4 the
+    two runs differed by 5 to 15 µV against a 0.4 mV response, which read
+    as a 5.8% overshoot and once as a negative decay ratio, so the step runs
+    use reltol 1e-5. An overshoot counted from the samples before the peak
+    read 7.3%; only the samples after the peak count now.
+14. **A CMFB with boosted NMOS switches and a wider output stage** was
+    designed on the schematic (commit 3c7efcc, kept in the history and not
+    in the tree). Each CMFB switch is a 1/0.5 µm NMOS whose gate is boosted
+    0.65 vdd above the level it passes, by five boost circuits inside the
+    cell, and the refresh capacitors charge to a diode of one second-stage
+    PMOS unit. Every passed voltage kept at least 187 mV of overdrive and
+    R·C of at most 2.6 ns at slow and fast, −40 C and 85 C (scratch copies
+    of the sweep's devices). Boosting from the cmfb node itself moved the
+    output common mode by 20 to 26 mV, because each boost drew about 10 fC
+    a cycle from that capacitor-only node. The headroom at ff, 85 C and
+    1.08 V went through five attempts: proportional widening (+20 mV, the
+    earlier record), Xsrc three times wider (−8.8 mV, the limit moved to
+    Xdrv), loads and drivers twice wider too (31.5 mV), L of 1 µm and Xsrc
+    four times wider (48.7 mV), and loads 72/1, drivers 234/1 and Xsrc
+    260/0.5 (54.7 mV, met, DC gain 54.3 dB at typ against 58.3). That
+    design was not taken, for two reasons. The bottom plate of each boost
+    circuit is kicked about 85 mV below vss at turn-on, so Xpgon1 and
+    Xbotoff see a gate-to-drain voltage 78 to 99 mV above vdd for under
+    1 ns at every corner. And the drawn OTA would no longer match it, so
+    every bench would lose the extracted OTA.
+
 ## 2 Switches and track-and-hold
 
 1. **Bootstrapped switch turn-off at the slow corner.** Xpgoff was gated by
