@@ -247,3 +247,60 @@ unless a scratch run is named.
      - ``tracknhold`` 131.4, 142.0 and 116.5 dB at typ, slow and fast;
        tests/test_sfdr.py.
 
+
+5 Repairs after the review, continued
+=====================================
+
+The open cases of section 4 were taken up again. Each line gives the case,
+the fix and the run that covers it. Figures are from ``signoff sim`` runs
+with bootswitch, int1_network and ota simulated from their merged extracted
+netlists, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - Fix
+     - Cover
+   * - 3
+     - ``reset_out1_cm`` at slow comes from OTA1's CMFB reference, not from
+       the layout (design notes, whole modulator, entry 13). Five headroom
+       attempts are recorded; the fifth met ``ota_headroom`` on the
+       schematic but is not in the tree (design notes, OTA and bias, entry
+       14).
+     - Both rows stay in signoff/pending.
+   * - 5
+     - Board capacitors with 10 mΩ of series resistance, so the precise-mode
+       run ends. Merged extracted fingers (1530 to 954 CPU-seconds for the
+       fast-mode run at typ). Looser step control was tried again and still
+       stops (design notes, whole modulator, entry 11).
+     - ``density_precise`` 59 of 96 at typ in a ``signoff sim`` run. The CPU
+       budget is not met and stays listed.
+   * - 6
+     - ``ota1_loop`` and ``ota2_loop`` open the bench path 1 ns into the
+       transient and step a common-mode current into both outputs, sampled
+       at both phase ends for 21 cycles.
+     - Rows ``ota1_cm_overshoot``, ``ota1_cm_decay``, ``ota2_cm_overshoot``,
+       ``ota2_cm_decay``. At typ: pm_cm 76.7 and 75.4 degrees, overshoot
+       0.47% and 9.4%, decay 0.60 and 0.51 per cycle.
+   * - 7
+     - Only the measured phase is stretched in the reference run, and the
+       reference capacitors start charged.
+     - ``int1_settling``: 20.6 ns and 0.027% at typ, 29.9 ns and 0.019% at
+       slow.
+   * - 10
+     - Boosted NMOS CMFB switches were designed, but they overstress two
+       devices of each boost circuit and are not in the tree.
+     - Listed in signoff/pending.
+   * - 12
+     - ``ota2_loop`` loads x2 with the quantizer itself (51 fF an input
+       while the strobe is high).
+     - ``ota2_loop`` rows.
+   * - 13
+     - ``switch_sweep`` takes each boosted switch's threshold from a replica
+       in the bench, and covers the vocm pair.
+     - ``switch_overdrive`` 212.5, 155.8 and 255.2 mV at typ, slow and fast.
+   * - 14
+     - ``tracknhold`` runs with a 2 ns step limit.
+     - It ends at every corner.
