@@ -130,16 +130,10 @@ def main(argv=None):
 
     try:
         path = run_folder.record_path(args.file, "dout.txt")
+        vdd = run_folder.supply(args.vdd)
     except run_folder.NoFolder as error:
         print(f"ones.py: {error}", file=sys.stderr)
         return 2
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            print("ones.py: no --vdd and no usable SIGNOFF_VDD", file=sys.stderr)
-            return 2
 
     try:
         waves = read_waves(path)

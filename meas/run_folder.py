@@ -17,3 +17,13 @@ def record_path(option, name):
     if not folder:
         raise NoFolder("no --file and no SIGNOFF_DIR")
     return os.path.join(folder, name)
+
+
+def supply(option):
+    """The supply given on the command line, else $SIGNOFF_VDD."""
+    if option is not None:
+        return option
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise NoFolder("no --vdd and no usable SIGNOFF_VDD") from None

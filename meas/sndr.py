@@ -9,7 +9,6 @@ record must hold a whole number of input periods, so no window is applied.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -72,16 +71,10 @@ def main(argv=None):
 
     try:
         path = run_folder.record_path(args.file, "dout.txt")
+        vdd = run_folder.supply(args.vdd)
     except run_folder.NoFolder as error:
         print(f"sndr.py: {error}", file=sys.stderr)
         return 2
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            print("sndr.py: no --vdd and no usable SIGNOFF_VDD", file=sys.stderr)
-            return 2
 
     try:
         waves = ones.read_waves(path)
