@@ -61,46 +61,69 @@ droop is 0.064 % × (1 − u²), which makes a third harmonic near −82 dBc. At
 
 ## 3 Results
 
-bootswitch and int1_network are drawn (layout/, `make layout`) and are
-simulated from their extracted layout in every bench. The other leaves are
-schematics with estimated wire loads. The figures below are from the
-`.ci/run` of commit 13019da on a clean clone, read from its run folders,
-unless another run is named. Corners are typ (tt, 1.2 V, 25 C), slow (ss,
-1.08 V, −40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-What is not met is listed in signoff/pending with its reason. The figures
-of the specification's rows are listed in this table.
+bootswitch, int1_network and ota are drawn (layout/, `make layout`), and
+make layout merges the fingers of Magic's extraction of each back into one
+device a schematic device. Every bench simulates these three leaves from
+their extracted layout with wiring capacitance; the other leaves
+(vocmswitch, int2_network, quantizer, clockgen, bias) are schematics. The
+figures below are from the `.ci/run` of commit 5744956 on a clean clone
+(extracted leaves, 2835 s and 297.7 CPU-minutes on 8 cores), read from its
+run folders, unless another run is named. The schematic column gives the
+same figure with every leaf a schematic, from the CI run of commit 13019da
+or the `signoff sim` run named beside it. Corners are typ (tt, 1.2 V,
+25 C), slow (ss, 1.08 V, −40 C, wcs passives) and fast (ff, 1.32 V, 85 C,
+bcs passives). What is not met is listed in signoff/pending with its
+reason. The figures of the specification's rows are listed in this table.
+
+| Row | Limit | typ | slow | fast | Schematic, worst corner | Status |
+|---|---|---|---|---|---|---|
+| density_fast, ones of 96 | 56 to 64 | 60 | 60 | 60 | 60 (13019da) | met, and 60 in each of the 6 mismatch samples |
+| density_precise, ones of 96 | 56 to 64 | 60 | | | stopped (13019da) | met |
+| ota1_pm_integration, deg | at least 55 | 71.3 | 74.1 | 66.5 | 66.8 at fast (`signoff sim`) | met on the extracted OTA |
+| ota1_pm_hold, deg | at least 45 | 63.9 | 66.8 | 58.9 | 59.4 at fast (`signoff sim`) | met |
+| ota1_pm_cm, deg | at least 45 | 76.7 | 68.4 | 77.6 | | met, from the clocked step (see ota_pm_cm_method in signoff/pending) |
+| ota2_pm, deg | at least 45 | 78.8 | 79.0 | 77.6 | 78.4 at fast (`signoff sim`) | met |
+| ota2_pm_cm, deg | at least 45 | 75.4 | 76.1 | 75.4 | | met, from the clocked step |
+| bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.056 | 0.080 (13019da) | met |
+| th_sfdr, dB | at least 84 | 139.1 | 131.8 | 110.8 | 116.5 (13019da) | met |
+| wakeup, µs | at most 3 | 2.50 | 2.50 | 2.50 | 2.50 (13019da) | met |
+| pd_current, µA | at most 2 | 0.020 | 0.020 | 0.202 | 0.205 (13019da) | met |
+| power_fast, mW | at most 3.4 | 1.357 | | | | met |
+| int1_settling (stretch), ns | at most 30 | 22.0 | 32.2 | 16.0 | | missed at slow |
+
+The figures of the project's own rows are listed in this table, from the
+same run.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| density_fast, ones of 96 | 56 to 64 | 60 | 60 | 60 | met, and 60 in each of the 6 mismatch samples |
-| bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.056 | met |
-| wakeup, µs | at most 3 | 2.50 | 2.50 | 2.50 | met |
-| pd_current, µA | at most 2 | 0.018 | 0.016 | 0.205 | met |
-| th_sfdr, dB | at least 84 | 131.4 | 142.0 | 116.5 | schematic `signoff sim` runs; with the extracted leaves the slow run stops on a step too small, listed |
-| int1_settling (stretch), ns | at most 30 | 13.8 | 45.1 | | against a four-times-longer phase; missed at slow |
+| int1_settling_phase, ns | at most 36 | 22.0 | 32.2 | 16.0 | met |
+| int1_end_error, % | at most 0.1 | 0.039 | 0.033 | 0.050 | met |
+| plate_min, mV | at least −100 | −33.6 | −23.3 | −45.5 | met |
+| vref_droop, µV, precise mode | at most 200 | 143.6 | | | met |
+| ota1_noise, µV (estimate from .noise) | at most 12.6 | 9.13 | 8.26 | 9.66 | met |
+| wakeup_ones, of 32 after ready | 19 to 21 | 20 | 20 | 20 | met |
+| ready_vocm, ready_vcmi, mV | at most 10 | 4.9, 2.4 | 2.5, 0.7 | 7.0, 3.5 | met |
+| ready_out1_cm, ready_out2_cm, mV | at most 20 | 0.1, 5.7 | 4.6, 2.4 | 2.4, 12.1 | met |
+| ready_bias, % | at most 2 | 0.010 | 0.037 | 0.0002 | met |
+| reset_tail1_margin, reset_tail2_margin, mV | at least 50 | 244, 328 | 172, 231 | 319, 430 | met |
+| reset_out1_cm, mV | at most 20 | 12.4 | 30.7 | 4.8 | missed at slow, listed |
+| reset_out2_cm, mV | at most 20 | 7.7 | 7.7 | 8.3 | met |
+| ota1_op_out, ota2_op_out, mV | at most 20 | 11.3, 6.8 | 11.2, 9.7 | 15.5, 8.9 | met |
+| ota1_cm_overshoot, ota2_cm_overshoot, % | at most 10 | 0.47, 9.4 | 17.5, 70.3 | 0.54, 0.42 | missed at slow, listed |
+| ota1_cm_decay, ota2_cm_decay, per cycle | at most 0.75 | 0.60, 0.51 | 0.59, 0.59 | 0.68, 0.56 | met |
+| ota_headroom at 1.08 V, mV | at least 50 | 16.6 | 72.5 | −37.2 | missed at typ and fast, listed |
+| ota1_offset, ota2_offset, mV, 20 samples | 3σ within ±16 and ±20 | −2.7 to 2.2, −1.3 to 1.4 | | | met |
+| switch_rc, ns | at most 5 | 1.91 | 3.78 | 1.79 | met |
+| switch_overdrive, mV | at least 150 | 212.5 | 155.8 | 255.2 | met, CMFB switches not in the sweep (listed) |
+| quantizer_decision, ns | at most 5 | 1.09 | 2.10 | 0.80 | met |
+| quantizer_near_trip, ns | at most 10 | 1.36 | 3.12 | 0.96 | met, no undecided dout at any corner or in 20 samples |
+| quantizer_offset, mV, 20 samples | 3σ within ±20 | −13.1 to 14.4 | | | met |
+| clock_gap12, clock_gap21, ns | at least 1 | 1.75, 1.72 | 2.66, 2.60 | 1.31, 1.29 | met, worse of both modes |
+| dout_setup, ns | at least 0 | 38.4 | 37.7 | 38.6 | met |
 
-The figures of the project's own rows are listed in this table.
-
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| plate_min, mV | at least −100 | −35.4 | −24.5 | −48.0 | met |
-| reset_out2_cm, mV | at most 20 | 5.8 | 5.9 | 6.9 | met (`signoff sim`) |
-| reset_out1_cm, mV | at most 20 | 9.0 | 24.1 | 3.0 | missed at slow (`signoff sim`), listed |
-| ready_vocm, ready_vcmi, mV | at most 10 | 5.2, 2.6 | 3.0, 1.1 | 7.1, 3.6 | met |
-| ready_out1_cm, ready_out2_cm, mV | at most 20 | 1.4, 3.7 | 4.0, 1.0 | 0.4, 10.9 | met |
-| ready_bias, % | at most 2 | 0.004 | 0.037 | 0.020 | met |
-| wakeup_ones, of 32 after ready | 19 to 21 | 20 | | | met at typ (`signoff sim`) |
-| quantizer decision at 1 mV, ns | at most 5 | 1.09 | 2.10 | 0.80 | met (`signoff sim`) |
-| quantizer_offset, mV, 20 samples | 3σ within ±20 | σ 4.58 | | | met (`signoff sim`) |
-| vref_droop, µV, precise mode | at most 200 | 144 | | | met |
-| int1_end_error, % | at most 0.1 | 0.019 | 0.37 | | missed at slow (`signoff sim`), listed |
-| switch_rc, ns | at most 5 | 2.08 | 3.78 | 1.96 | met |
-| switch_overdrive, mV | at least 150 | | | | not measured with the extracted bootswitch, listed |
-
-The whole-modulator transient with a −3 dBFS sine (`make sim MODE=fast
-CORNER=typ INPUT=sine`) stopped at 8.457 µs on a step too small at the
-start of a clock edge with the earlier 5 ns step limit, so no transistor
-SNDR is recorded yet.
+The crossings of the ranges are recorded in doc/crossings.md. The
+whole-modulator transient with a −3 dBFS sine (`make sim MODE=fast
+CORNER=typ INPUT=sine`) has no recorded SNDR yet (listed).
 
 ## 4 Running
 
