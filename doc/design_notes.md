@@ -81,6 +81,16 @@ a deck as signoff wrote it, with one option or part changed.
     1 ns at every corner. And the drawn OTA would no longer match it, so
     every bench would lose the extracted OTA.
 
+15. **The clocked common-mode response alternates at slow.** In the CI run
+    of commit 5744956 the sampled response of ota2_loop at slow swings by
+    25 to 45% of its level from one cycle to the next and decays slowly
+    (overshoot rows 17.5% and 70.3% for OTA1 and OTA2), while pm_cm_deg
+    reads 68 and 76 degrees. Its ratio is taken over five cycles, so a mode
+    that alternates every cycle cancels out of it. The transmission-gate
+    CMFB switches, which have no overdrive at ss and −40 C, are the likely
+    cause; the boosted-switch design of entry 14 read 0.24% and 0.05%
+    there.
+
 ## 2 Switches and track-and-hold
 
 1. **Bootstrapped switch turn-off at the slow corner.** Xpgoff was gated by
