@@ -121,9 +121,17 @@ same run.
 | clock_gap12, clock_gap21, ns | at least 1 | 1.75, 1.72 | 2.66, 2.60 | 1.31, 1.29 | met, worse of both modes |
 | dout_setup, ns | at least 0 | 38.4 | 37.7 | 38.6 | met |
 
-The crossings of the ranges are recorded in doc/crossings.md. The
-whole-modulator transient with a −3 dBFS sine (`make sim MODE=fast
-CORNER=typ INPUT=sine`) has no recorded SNDR yet (listed).
+The crossings of the ranges are recorded in doc/crossings.md.
+
+The whole-modulator transient with a −3 dBFS differential sine at 87.5 kHz
+(`make sim MODE=fast CORNER=typ INPUT=sine` on commit eba6856, a schematic
+transient with silent devices, with bootswitch and int1_network from
+Magic's extraction and the OTA a schematic) ran to its end in 125.7
+CPU-minutes. Its fast-mode SNDR in 400 kHz over 1024 outputs after 16
+discarded is 41.4 dB, with the fundamental at −3.0 dBFS. The ideal loop of
+section 1, with the same input, record and FFT (meas/sndr.py), gives
+40.1 dB, so the transistors lose nothing measurable at OSR 16 in one
+record of this length.
 
 ## 4 Running
 
@@ -153,7 +161,7 @@ The make targets are listed in this table.
 | `make test` | tests of the measurement scripts |
 | `make check` | `make test` and `make signoff` |
 | `make rtl` | builds the sequencer for d_cosim |
-| `make sim MODE=fast CORNER=typ INPUT=sine` | whole modulator with a -3 dBFS sine at 87.5 kHz, 1024 outputs, prints the SNDR in 400 kHz (about 45 CPU-minutes, outside CI) |
+| `make sim MODE=fast CORNER=typ INPUT=sine` | whole modulator with a -3 dBFS sine at 87.5 kHz, 1024 outputs, prints the SNDR in 400 kHz (about 125 CPU-minutes, outside CI) |
 | `make layout` | draws bootswitch, int1_network, ota and their integrator1 assembly with klayout.db into build/gds and writes their pictures in doc |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, logs in build/crossings (outside CI) |
 | `make sndr`, `make datasheet` | not built yet, exit with an error |
