@@ -263,6 +263,11 @@ netlists, unless another run is named.
    * - Case
      - Fix
      - Cover
+   * - 1
+     - The 2 ns step limit of the whole-modulator decks.
+     - The sine run at typ ends (commit eba6856, 125.7 CPU-minutes): SNDR
+       41.4 dB in 400 kHz, against 40.1 dB for the ideal loop with the same
+       record.
    * - 3
      - ``reset_out1_cm`` at slow comes from OTA1's CMFB reference, not from
        the layout (design notes, whole modulator, entry 13). Five headroom
