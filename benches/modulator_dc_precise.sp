@@ -9,8 +9,10 @@
 .param tclk       = 78.125n
 .param mode_level = 0
 
-* 16 clocks of reset, then 16 discarded and 96 counted outputs at half the clock rate
-.param trst  = {16 * tclk + 2n}
+* The operating point settles the bias, so 4 clocks of reset clear the
+* integrators. 16 discarded and 96 counted outputs follow, at half the
+* clock rate
+.param trst  = {4 * tclk + 2n}
 .param tstop = {trst + 228 * tclk}
 .csparam trst_s  = {trst}
 .csparam tstop_s = {tstop}

@@ -258,6 +258,33 @@ a deck as signoff wrote it, with one option or part changed.
     moved by −28 mV gave +2.5 mV. The mend belongs in the OTA (a reference
     from a replica of one output-stage unit).
 
+14. **The stops under looser step control come after one long step through
+    a delay-line receiver.** In scratch copies of modulator_dc_fast at
+    typical (4 clocks of reset), an ideal vdd source with chgtol = 1e-13
+    took 9804 points for 44 clocks against 26654 at the deck's settings
+    (121 s against 226 s). Over the whole 118 clocks it stopped at 6.04 µs.
+    chgtol = 5e-14 stopped at 6.55 µs, and 10 mΩ, 0.1 Ω or 1 Ω in series
+    with the 10 nF reference capacitors, ideal references, itl4 = 50 (the
+    same stop to the picosecond), gear steps, and linear resistors in place
+    of the clock generator's rppd all stopped between 0.41 µs and 6.04 µs.
+    Each stop comes about 3 ns after a bench-clock edge, after the step has
+    grown along the RC ramp of the phase-2 read-back (f2r) to 260 or 360 ps
+    and its receiver has flipped 0.6 V within that one step. The iteration
+    then fails at every smaller step down to 2.5e-21 s. The named node is
+    the first in ngspice's order (vdd with the board network, vrefp with an
+    ideal supply, also with ideal references), not the node that fails. The
+    decks keep trapezoidal steps at reltol 1e-4 with chgtol at its default,
+    so the fast-mode run stays at about 13 CPU-minutes on a loaded machine
+    against the plan's 6.
+15. **The reset preamble of the DC decks went from 16 clocks to 4.** The
+    operating point already holds the bias, and the 16 discarded outputs
+    stay. A scratch run of modulator_dc_fast at typical with 4 clocks of
+    reset read 60 ones of 96 (60 with 16), a plate minimum of −33.58 mV
+    (−33.61) and a reference droop of 286 µV (288), with the first 29
+    outputs identical, for 809 CPU-seconds against 836. The precise-mode
+    deck with 4 clocks of reset read 60 ones and a droop of 143.2 µV in
+    864 CPU-seconds (`signoff sim`, typical).
+
 ## 5 Layout
 
 1. **LVS failed on the ideal wire capacitors** of the drawn schematics. The
