@@ -4,11 +4,10 @@
 .param tclk   = 78.125n
 .param hold   = 0
 .param kboost = 0.86
-.param cm_step = 0
 .param sum_cm = {vdd / 4}
 .csparam tclk_s = {tclk}
 .csparam vdd_s = {vdd}
-.csparam tstop_s = {25 * tclk}
+.csparam tstop_s = {15 * tclk}
 .csparam t_end2_s = {10 * tclk + 74.5n}
 .csparam t_end1_s = {11 * tclk + 35n}
 .csparam t_mid2_s = {10 * tclk + 58.5n}
@@ -19,6 +18,17 @@
 * ============================================================================
 
 Vsupply vdd 0 {vdd}
+
+* ============================================================================
+* Bench, one copy a subcircuit
+* ============================================================================
+* The transient runs a copy without and a copy with the common-mode step in
+* one matrix. Both copies then take every time step together, so the
+* solver's truncation error is common to both and drops out of their
+* difference. In two separate runs at reltol 1e-4 it left 5 uV to 15 uV
+* against a response of 0.4 mV to 0.5 mV.
+
+.subckt ota2_bench vdd step=0
 
 Vrefp_src vrefp_src 0 0.8
 Rrefp     vrefp_src vrefp 20
@@ -55,8 +65,8 @@ Xota2   vdd 0 sum2n sum2p o2p o2n ibias2 vocm phi1 phi1b phi2 phi2b pd ota
 * sources close the loop for .op and the transient.
 Vinjp x2p o2p dc 0 ac 0
 Vinjn x2n o2n dc 0 ac 0
-Iinjp 0 x2p dc 0 ac 0 pulse(0 {cm_step} {4 * tclk + 10n} 100p 100p 1 2)
-Iinjn 0 x2n dc 0 ac 0 pulse(0 {cm_step} {4 * tclk + 10n} 100p 100p 1 2)
+Iinjp 0 x2p dc 0 ac 0 pulse(0 {step} {2 * tclk + 10n} 100p 100p 1 2)
+Iinjn 0 x2n dc 0 ac 0 pulse(0 {step} {2 * tclk + 10n} 100p 100p 1 2)
 
 * ============================================================================
 * Load: quantizer
@@ -106,156 +116,116 @@ Bdc_b2n b2n_target 0 v = v(xboot2n.boostbot) + kboost * vdd
 Rdc_b2p b2p_target xboot2p.boosttop 1meg
 Rdc_b2n b2n_target xboot2n.boosttop 1meg
 
+.ends ota2_bench
+
+Xref  vdd ota2_bench step=0
+Xstep vdd ota2_bench step=0.5u
+
 * starting guesses for the phase-1 operating point, which fails without them
-.nodeset v(xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
-.nodeset v(xboot2n.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
-.nodeset v(xboot2p.gate)={hold * (vdd / 2 + kboost * vdd)}
-.nodeset v(xboot2n.gate)={hold * (vdd / 2 + kboost * vdd)}
-.nodeset v(xboot2p.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
-.nodeset v(xboot2n.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
-.nodeset v(xboot2p.boostbot)={hold * vdd / 2} v(xboot2n.boostbot)={hold * vdd / 2}
-.nodeset v(o2p)={vdd / 2} v(o2n)={vdd / 2} v(sum2p)=0.3 v(sum2n)=0.3
+.nodeset v(xref.xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xref.xboot2n.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xref.xboot2p.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xref.xboot2n.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xref.xboot2p.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xref.xboot2n.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xref.xboot2p.boostbot)={hold * vdd / 2} v(xref.xboot2n.boostbot)={hold * vdd / 2}
+.nodeset v(xref.o2p)={vdd / 2} v(xref.o2n)={vdd / 2} v(xref.sum2p)=0.3 v(xref.sum2n)=0.3
+.nodeset v(xstep.xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xstep.xboot2n.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
+.nodeset v(xstep.xboot2p.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xstep.xboot2n.gate)={hold * (vdd / 2 + kboost * vdd)}
+.nodeset v(xstep.xboot2p.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xstep.xboot2n.pgate)={hold * vdd / 2 + (1 - hold) * vdd}
+.nodeset v(xstep.xboot2p.boostbot)={hold * vdd / 2} v(xstep.xboot2n.boostbot)={hold * vdd / 2}
+.nodeset v(xstep.o2p)={vdd / 2} v(xstep.o2n)={vdd / 2} v(xstep.sum2p)=0.3 v(xstep.sum2n)=0.3
 
 .control
 set pi_deg = 57.29577951
 
 * ============================================================================
-* Clocked transients
+* Clocked transient
 * ============================================================================
-* Both runs start in phase 1 from the phase-1 operating point, and the bench
-* path to the CMFB node opens 1 ns later, so the switched-capacitor CMFB alone
-* holds the output common mode. The second run adds the common-mode step.
+* Both copies start in phase 1 from the phase-1 operating point, and the
+* bench path to the CMFB node opens 1 ns later, so the switched-capacitor
+* CMFB alone holds the output common mode.
 *
 * Operating point. Phase 2 is sampled just before phi2e falls in cycle 10,
-* phase 1 just before phi1e falls in cycle 11, both in the first run. The
-* boost capacitor is recharged in every phase 2, so the boosted level that
-* the transient reaches sets the target of the bench-only path for .op. The
-* summing-node target of each phase is the mean over the second half of
+* phase 1 just before phi1e falls in cycle 11, both in the reference copy.
+* The boost capacitor is recharged in every phase 2, so the boosted level
+* that the transient reaches sets the target of the bench-only path for .op.
+* The summing-node target of each phase is the mean over the second half of
 * that phase.
 *
-* Common-mode step. From 10 ns into cycle 4, 0.5 uA flows into each output.
-* That is the gross common-mode charge that the network draws from each
-* output in one cycle (cm_charge_fc at typical), spread over the cycle. The
-* response is the output common mode of the second run less that of the
-* first, sampled at the end of both phases for 21 cycles, so the 2-cycle DAC
-* pattern and the drift after the path opens drop out. Both runs use a
-* tenth of the usual reltol, because at 1e-4 the two runs differ by 5 uV to
-* 15 uV of solver noise against a response of 0.4 mV to 0.5 mV.
+* Common-mode step. From 10 ns into cycle 2, 0.5 uA flows into each output
+* of the stepped copy. That is the gross common-mode charge that the network
+* draws from each output in one cycle (cm_charge_fc at typical), spread over
+* the cycle. The response is the output common mode of the stepped copy less
+* that of the reference, sampled at the end of both phases from the cycle
+* before the step to 12 cycles after it, so the 2-cycle DAC pattern and the
+* drift after the path opens drop out. Trapezoidal steps gave the same
+* figures as gear steps with about a fifth fewer points.
 
-set runs = ( 0 0.5u )
-set run = 0
-foreach step $runs
-  alterparam hold = 1
-  alterparam kboost = 0.86
-  alterparam cm_step = $step
-  reset
-  option reltol=1e-5
-  save v(o2p) v(o2n) v(vocm) v(sum2p) v(sum2n) v(xboot2p.gate) v(x1p) i(vinjp) i(vinjn)
-  tran 0.1n $&tstop_s 0 0.5n
-  let out_cm = (v(o2p) + v(o2n)) / 2
-  let cm_error = 1e3 * (out_cm - v(vocm))
-  if $run = 0
-    let sum_cm = (v(sum2p) + v(sum2n)) / 2
-    let boost  = v(xboot2p.gate) - v(x1p)
-    let cm_current = (i(vinjp) + i(vinjn)) / 2
-    meas tran ota2_out_cm_tr_0 find out_cm at=$&t_end2_s
-    meas tran ota2_sum_cm_tr_0 find sum_cm at=$&t_end2_s
-    meas tran ota2_out_cm_tr_1 find out_cm at=$&t_end1_s
-    meas tran ota2_sum_cm_tr_1 find sum_cm at=$&t_end1_s
-    meas tran ota2_boost_tr_1  find boost  at=$&t_end1_s
-    meas tran ota2_sum_cm_mean_0 avg sum_cm from=$&t_mid2_s to=$&t_end2_s
-    meas tran ota2_sum_cm_mean_1 avg sum_cm from=$&t_mid1_s to=$&t_end1_s
-    let t_from = t_end1_s - tclk_s
-    meas tran ota2_cm_charge_2 integ cm_current from=$&t_from to=$&t_end2_s
-    meas tran ota2_cm_charge_1 integ cm_current from=$&t_end2_s to=$&t_end1_s
-    foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 sum_cm_mean_0 sum_cm_mean_1
-      let value = ota2_$name
-      set $name = "$&value"
-    end
-    let value = 1e15 * (abs(ota2_cm_charge_1) + abs(ota2_cm_charge_2))
-    set cm_charge_value = "$&value"
-  end
+alterparam hold = 1
+alterparam kboost = 0.86
+reset
+option method=trap
+save v(xref.o2p) v(xref.o2n) v(xref.vocm) v(xref.sum2p) v(xref.sum2n) v(xref.x1p)
+save v(xref.xboot2p.gate) i(v.xref.vinjp) i(v.xref.vinjn) v(xstep.o2p) v(xstep.o2n) v(xstep.vocm)
+tran 0.1n $&tstop_s 0 0.5n
 
-  * phase ends of cycles 4 to 24
-  let cycle = 0
-  let sampled1 = vector(21)
-  let sampled2 = vector(21)
-  while cycle < 21
-    let t_sample1 = (cycle + 4) * tclk_s + 35n
-    let t_sample2 = (cycle + 4) * tclk_s + 74.5n
-    meas tran sample1 find cm_error at=$&t_sample1
-    meas tran sample2 find cm_error at=$&t_sample2
-    let sampled1[cycle] = sample1
-    let sampled2[cycle] = sample2
-    let cycle = cycle + 1
-  end
-  if $run = 0
-    set refplot = $curplot
-  end
-  set run = 1
+let out_cm = (v(xref.o2p) + v(xref.o2n)) / 2
+let sum_cm = (v(xref.sum2p) + v(xref.sum2n)) / 2
+let boost  = v(xref.xboot2p.gate) - v(xref.x1p)
+let cm_current = (i(v.xref.vinjp) + i(v.xref.vinjn)) / 2
+meas tran ota2_out_cm_tr_0 find out_cm at=$&t_end2_s
+meas tran ota2_sum_cm_tr_0 find sum_cm at=$&t_end2_s
+meas tran ota2_out_cm_tr_1 find out_cm at=$&t_end1_s
+meas tran ota2_sum_cm_tr_1 find sum_cm at=$&t_end1_s
+meas tran ota2_boost_tr_1  find boost  at=$&t_end1_s
+meas tran ota2_sum_cm_mean_0 avg sum_cm from=$&t_mid2_s to=$&t_end2_s
+meas tran ota2_sum_cm_mean_1 avg sum_cm from=$&t_mid1_s to=$&t_end1_s
+let t_from = t_end1_s - tclk_s
+meas tran ota2_cm_charge_2 integ cm_current from=$&t_from to=$&t_end2_s
+meas tran ota2_cm_charge_1 integ cm_current from=$&t_end2_s to=$&t_end1_s
+foreach name out_cm_tr_0 sum_cm_tr_0 out_cm_tr_1 sum_cm_tr_1 boost_tr_1 sum_cm_mean_0 sum_cm_mean_1
+  let value = ota2_$name
+  set $name = "$&value"
 end
-let resp1 = sampled1 - {$refplot}.sampled1
-let resp2 = sampled2 - {$refplot}.sampled2
+let value = 1e15 * (abs(ota2_cm_charge_1) + abs(ota2_cm_charge_2))
+set cm_charge_value = "$&value"
+
+* phase ends of cycles 1 to 14
+let response = 1e3 * ((v(xstep.o2p) + v(xstep.o2n)) / 2 - v(xstep.vocm) - out_cm + v(xref.vocm))
+let cycle = 0
+let resp1 = vector(14)
+let resp2 = vector(14)
+while cycle < 14
+  let t_sample1 = (cycle + 1) * tclk_s + 35n
+  let t_sample2 = (cycle + 1) * tclk_s + 74.5n
+  meas tran sample1 find response at=$&t_sample1
+  meas tran sample2 find response at=$&t_sample2
+  let resp1[cycle] = sample1
+  let resp2[cycle] = sample2
+  let cycle = cycle + 1
+end
 
 * ============================================================================
 * Common-mode step response
 * ============================================================================
-* The final value is the mean of the last four cycles. Overshoot is the
-* excursion on the far side of the final value against the largest one on
-* the near side, so a response that settles without crossing reads about 0.
-* The per-cycle error ratio a comes from two 5-cycle windows, which needs no
-* final value: a^5 = (r[11] - r[6]) / (r[6] - r[1]), with r[m] the response
-* m cycles after the step and the sign kept. A first-order sampled loop with
-* ratio a has a loop gain k = 1 - a per cycle and a phase margin of
-* 90 - asin(k/2) degrees. A ratio at or beyond +-1 (no decay, growth, or
-* ringing that does not die out) reads 0 degrees. Each phase end gives its
-* own figures, and the worse is printed.
+* The samples go to cm_step.txt in mV, one line a cycle, numbered from -1
+* for the cycle before the step, and meas/cm_step.py takes the margin,
+* decay and overshoot from them.
 
-let pm_cm = 90
-let decay = -1
-let overshoot = 0
-foreach phase 1 2
-  let resp = resp$phase
-  let final = mean(resp[17,20])
-  let near = vecmax(resp - final)
-  let far  = vecmax(final - resp)
-  if far > near
-    let near = far
-    let far  = vecmax(resp - final)
-  end
-  let value = 0
-  if near > 0
-    let value = 100 * far / near
-  end
-  if value > overshoot
-    let overshoot = value
-  end
-
-  let early = resp[6] - resp[1]
-  let late  = resp[11] - resp[6]
-  let ratio = 1
-  if early ne 0
-    let ratio = late / early
-  end
-  let magnitude = abs(ratio) ^ 0.2
-  let per_cycle = ((ratio gt 0) - (ratio lt 0)) * magnitude
-  if per_cycle > decay
-    let decay = per_cycle
-  end
-  let value = 0
-  if abs(per_cycle) < 1
-    let half_k = (1 - per_cycle) / 2
-    let value = 90 - atan(half_k / sqrt(1 - half_k ^ 2)) * $pi_deg
-  end
-  if value < pm_cm
-    let pm_cm = value
-  end
-  let value = final
-  set cm_final_$phase = "$&value"
-end
-set pm_cm_value = "$&pm_cm"
-set overshoot_value = "$&overshoot"
-set decay_value = "$&decay"
+set stepplot = $curplot
+setplot new
+let cycle = vector(14) - 1
+let phase1_mv = {$stepplot}.resp1
+let phase2_mv = {$stepplot}.resp2
+setscale cycle
+set wr_singlescale
+set wr_vecnames
+wrdata cm_step.txt phase1_mv phase2_mv
+setplot $stepplot
 
 let value = $boost_tr_1 / $&vdd_s
 alterparam kboost = $&value
@@ -278,30 +248,31 @@ foreach phase 0 1
   end
   reset
   delete all
-  save v(o2p) v(o2n) v(x2p) v(x2n) v(sum2p) v(sum2n) v(x1p) v(xboot2p.gate) i(vinjp) i(vinjn)
+  save v(xref.o2p) v(xref.o2n) v(xref.x2p) v(xref.x2n) v(xref.sum2p) v(xref.sum2n)
+  save v(xref.x1p) v(xref.xboot2p.gate) i(v.xref.vinjp) i(v.xref.vinjn)
   op
-  let value = (v(o2p) + v(o2n)) / 2
+  let value = (v(xref.o2p) + v(xref.o2n)) / 2
   set out_cm_op_$phase = "$&value"
-  let value = (v(sum2p) + v(sum2n)) / 2
+  let value = (v(xref.sum2p) + v(xref.sum2n)) / 2
   set sum_cm_op_$phase = "$&value"
-  let value = v(xboot2p.gate) - v(x1p)
+  let value = v(xref.xboot2p.gate) - v(xref.x1p)
   set boost_op_$phase = "$&value"
 
-  alter vinjp acmag = 1
-  alter vinjn acmag = -1
-  alter iinjp acmag = 0
-  alter iinjn acmag = 0
+  alter v.xref.vinjp acmag = 1
+  alter v.xref.vinjn acmag = -1
+  alter i.xref.iinjp acmag = 0
+  alter i.xref.iinjn acmag = 0
   ac dec 20 1k 10g
-  let tv = -(v(o2p) - v(o2n)) / (v(x2p) - v(x2n))
-  let gain_db = db((v(o2p) - v(o2n)) / (v(sum2n) - v(sum2p)))
+  let tv = -(v(xref.o2p) - v(xref.o2n)) / (v(xref.x2p) - v(xref.x2n))
+  let gain_db = db((v(xref.o2p) - v(xref.o2n)) / (v(xref.sum2n) - v(xref.sum2p)))
   set vplot = $curplot
 
-  alter vinjp acmag = 0
-  alter vinjn acmag = 0
-  alter iinjp acmag = 1
-  alter iinjn acmag = -1
+  alter v.xref.vinjp acmag = 0
+  alter v.xref.vinjn acmag = 0
+  alter i.xref.iinjp acmag = 1
+  alter i.xref.iinjn acmag = -1
   ac dec 20 1k 10g
-  let ia = i(vinjp) - i(vinjn)
+  let ia = i(v.xref.vinjp) - i(v.xref.vinjn)
   let ti = ia / (2 - ia)
   let tv = {$vplot}.tv
   let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -346,10 +317,6 @@ let gbw = $unity_0
 echo "pm_deg = $&pm"
 echo "pm_integration_deg = $pm_dm_0"
 echo "pm_hold_deg = $pm_dm_1"
-echo "pm_cm_deg = $pm_cm_value"
-echo "cm_overshoot_pct = $overshoot_value"
-echo "cm_decay_per_cycle = $decay_value"
-echo "cm_final_mv = $cm_final_2"
 echo "cm_charge_fc = $cm_charge_value"
 echo "gbw_mhz = $&gbw"
 echo "dc_gain_db = $gain_0"
