@@ -7,7 +7,7 @@
 The deck writes ``cm_step.txt`` with ngspice's ``wrdata`` (``wr_singlescale``
 and ``wr_vecnames`` set): a cycle index and the response at the end of each
 phase, ``phase1_mv`` and ``phase2_mv``, one line per cycle. The first line is
-the cycle before the step, where the response must be zero, and the step
+the cycle before the step, where both copies must still agree, and the step
 acts from the second line on.
 
 The clocked loop seen once per cycle is a linear time-invariant map, so the
@@ -152,17 +152,20 @@ def margin_deg(pole):
 # Figures
 # ============================================================================
 
-def overshoot_pct(record):
-    """Excursion past the final value against the step.
+def overshoot_pct(response):
+    """Excursion past the final value against the largest one before it.
 
-    The record starts at zero in the cycle before the step, so the peak is
-    read against the whole step and not against a first sample that the
-    step had only partly reached.
+    The samples are those after the step, as the deck took them before, so
+    a first sample that the step has only partly reached counts as an
+    excursion on the near side.
     """
-    record = np.asarray(record, dtype=float)
-    final = np.mean(record[-TAIL:])
-    past = np.max(np.sign(final) * (record - final))
-    return 100 * max(past, 0.0) / abs(final)
+    response = np.asarray(response, dtype=float)
+    final = np.mean(response[-TAIL:])
+    near = np.max(response - final)
+    far = np.max(final - response)
+    if far > near:
+        near, far = far, near
+    return 100 * far / near if near > 0 else 0.0
 
 
 def phase_figures(record):
@@ -176,7 +179,7 @@ def phase_figures(record):
         "poles": found,
         "margin": min(margin_deg(pole) for pole in found),
         "decay": max(abs(pole) for pole in found),
-        "overshoot": overshoot_pct(record),
+        "overshoot": overshoot_pct(record[1:]),
         "final": float(final),
     }
 
