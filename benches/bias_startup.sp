@@ -70,7 +70,7 @@ Ccold_o2n cold_o2n 0 0.5p
 * ============================================================================
 
 save i(vsense1) i(vsense2) v(vcmi) v(vocm) i(vsense_vdd)
-tran 0.2n $&t_stop_s
+tran 0.2n $&t_stop_s 0 2n
 let i1 = i(vsense1)
 meas tran bias_i1_final avg i1 from=$&t_final_s to=$&t_stop_s
 meas tran bias_i2_final avg i(vsense2) from=$&t_final_s to=$&t_stop_s
@@ -98,7 +98,7 @@ set supply_value = "$&supply_ua"
 
 delete all
 save i(vcold_sense1) v(cold_vdd)
-tran 0.2n $&t_stop_s uic
+tran 0.2n $&t_stop_s 0 2n uic
 let cold_i1 = i(vcold_sense1)
 meas tran cold_i1_final avg cold_i1 from=$&t_final_s to=$&t_stop_s
 let cold_error = abs(cold_i1 / cold_i1_final - 1)

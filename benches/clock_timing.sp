@@ -30,6 +30,11 @@
 * moving any current that is measured here by more than a picoampere.
 .option rshunt=1e13
 
+* With the 2 ns step limit below, twice the usual reltol halves the run and
+* moved no gap or lead by more than 15 ps at any corner. early_lead2 at the
+* fast corner, 24 ps above its limit, moved by 0.6 ps.
+.option reltol=2e-4
+
 * ============================================================================
 * Supplies and bench levels
 * ============================================================================
@@ -88,111 +93,67 @@ Cdout  dout 0 10f
 * Each load device copies a switch of the integrator networks, bootstrapped
 * switches and OTA common-mode feedback, with its channel at the level that
 * it passes. Every line also gets 40 fF of route across both integrators.
+* Identical switches on one line are one device with m, which loads the line
+* the same in a run without mismatch and costs one device evaluation.
 
 * phi1e, top plates of Cs1 and Cs2
-Xl_phi1e_1 vcmi phi1e vcmi 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Xl_phi1e_2 vcmi phi1e vcmi 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Xl_phi1e_3 vcmi phi1e vcmi 0 sg13_lv_nmos w=2u l=0.5u
-Xl_phi1e_4 vcmi phi1e vcmi 0 sg13_lv_nmos w=2u l=0.5u
+Xl_phi1e_1  vcmi phi1e vcmi 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=2
+Xl_phi1e_2  vcmi phi1e vcmi 0 sg13_lv_nmos w=2u l=0.5u m=2
 Cr_phi1e   phi1e 0 40f
 
 * phi2e, top plates to the summing nodes
-Xl_phi2e_1 vcmi phi2e vcmi 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Xl_phi2e_2 vcmi phi2e vcmi 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Xl_phi2e_3 vcmi phi2e vcmi 0 sg13_lv_nmos w=2u l=0.5u
-Xl_phi2e_4 vcmi phi2e vcmi 0 sg13_lv_nmos w=2u l=0.5u
+Xl_phi2e_1  vcmi phi2e vcmi 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=2
+Xl_phi2e_2  vcmi phi2e vcmi 0 sg13_lv_nmos w=2u l=0.5u m=2
 Cr_phi2e   phi2e 0 40f
 
 * phi1, bootstrap gate start and stop, Cd2 to vcmi, CMFB sampling,
 * quantizer strobe
-Xl_phi1_1  vin  phi1 vin  0   sg13_lv_nmos w=1u l=0.13u
-Xl_phi1_2  vin  phi1 vin  0   sg13_lv_nmos w=1u l=0.13u
-Xl_phi1_3  vin  phi1 vin  0   sg13_lv_nmos w=1u l=0.13u
-Xl_phi1_4  vin  phi1 vin  0   sg13_lv_nmos w=1u l=0.13u
-Xl_phi1_5  vdd  phi1 vdd  vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1_6  vdd  phi1 vdd  vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1_7  vdd  phi1 vdd  vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1_8  vdd  phi1 vdd  vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1_9  vcmi phi1 vcmi 0   sg13_lv_nmos w=1u l=0.5u
-Xl_phi1_10 vcmi phi1 vcmi 0   sg13_lv_nmos w=1u l=0.5u
-Xl_phi1_11 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
-Xl_phi1_12 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
-Xl_phi1_13 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
-Xl_phi1_14 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
-Xl_phi1_15 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
-Xl_phi1_16 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
-Xl_phi1_17 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
-Xl_phi1_18 vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u
+Xl_phi1_1   vin  phi1 vin  0   sg13_lv_nmos w=1u l=0.13u m=4
+Xl_phi1_2   vdd  phi1 vdd  vdd sg13_lv_pmos w=1u l=0.13u m=4
+Xl_phi1_3   vcmi phi1 vcmi 0   sg13_lv_nmos w=1u l=0.5u m=2
+Xl_phi1_4   vocm phi1 vocm 0   sg13_lv_nmos w=1u l=1u m=8
 Cr_phi1    phi1 0 40f
 
 * phi1b, bootstrap gate and bottom-plate discharge, CMFB PMOS halves
-Xl_phi1b_1  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_2  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_3  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_4  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_5  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_6  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_7  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_8  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u
-Xl_phi1b_9  vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1b_10 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1b_11 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1b_12 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1b_13 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1b_14 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1b_15 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi1b_16 vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
+Xl_phi1b_1  0    phi1b 0    0   sg13_lv_nmos w=2u l=0.13u m=8
+Xl_phi1b_2  vocm phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u m=8
 Cr_phi1b    phi1b 0 40f
 
 * phi2, the vocm switch's gate control and CMFB transfer
-Xl_phi2_1  vdd  phi2 vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
-Xl_phi2_2  0    phi2 0    0   sg13_lv_nmos w=0.5u l=0.13u
-Xl_phi2_3  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
-Xl_phi2_4  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
-Xl_phi2_5  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
-Xl_phi2_6  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
-Xl_phi2_7  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
-Xl_phi2_8  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
-Xl_phi2_9  vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
-Xl_phi2_10 vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u
+Xl_phi2_1   vdd  phi2 vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
+Xl_phi2_2   0    phi2 0    0   sg13_lv_nmos w=0.5u l=0.13u
+Xl_phi2_3   vocm phi2 vocm 0 sg13_lv_nmos w=1u  l=1u m=8
 Cr_phi2    phi2 0 40f
 
 * phi2b, the vocm switch's gate and plate discharge, CMFB PMOS halves
-Xl_phi2b_9  0 phi2b 0 0 sg13_lv_nmos w=1u   l=0.13u
-Xl_phi2b_10 0 phi2b 0 0 sg13_lv_nmos w=0.5u l=0.13u
-Xl_phi2b_1 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi2b_2 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi2b_3 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi2b_4 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi2b_5 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi2b_6 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi2b_7 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xl_phi2b_8 vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u
+Xl_phi2b_1  0 phi2b 0 0 sg13_lv_nmos w=1u   l=0.13u
+Xl_phi2b_2  0 phi2b 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xl_phi2b_3  vocm phi2b vocm vdd sg13_lv_pmos w=1u l=0.13u m=8
 Cr_phi2b   phi2b 0 40f
 
 * DAC select, NMOS to vrefn and PMOS to vrefp
-Xl_selp_1  vrefn selp  vrefn 0   sg13_lv_nmos w=3u l=0.13u ng=2
-Xl_selp_2  vrefn selp  vrefn 0   sg13_lv_nmos w=1u l=0.13u
+Xl_selp_1   vrefn selp  vrefn 0   sg13_lv_nmos w=3u l=0.13u ng=2
+Xl_selp_2   vrefn selp  vrefn 0   sg13_lv_nmos w=1u l=0.13u
 Cr_selp    selp  0 40f
-Xl_seln_1  vrefn seln  vrefn 0   sg13_lv_nmos w=3u l=0.13u ng=2
-Xl_seln_2  vrefn seln  vrefn 0   sg13_lv_nmos w=1u l=0.13u
+Xl_seln_1   vrefn seln  vrefn 0   sg13_lv_nmos w=3u l=0.13u ng=2
+Xl_seln_2   vrefn seln  vrefn 0   sg13_lv_nmos w=1u l=0.13u
 Cr_seln    seln  0 40f
-Xl_selpb_1 vrefp selpb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
-Xl_selpb_2 vrefp selpb vrefp vdd sg13_lv_pmos w=2u l=0.13u
+Xl_selpb_1  vrefp selpb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xl_selpb_2  vrefp selpb vrefp vdd sg13_lv_pmos w=2u l=0.13u
 Cr_selpb   selpb 0 40f
-Xl_selnb_1 vrefp selnb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
-Xl_selnb_2 vrefp selnb vrefp vdd sg13_lv_pmos w=2u l=0.13u
+Xl_selnb_1  vrefp selnb vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xl_selnb_2  vrefp selnb vrefp vdd sg13_lv_pmos w=2u l=0.13u
 Cr_selnb   selnb 0 40f
 
 * rstb, PMOS halves of the output shorts
-Xl_rstb_1 vocm rstb vocm vdd sg13_lv_pmos w=20u l=0.13u ng=4
-Xl_rstb_2 vocm rstb vocm vdd sg13_lv_pmos w=8u  l=0.13u ng=2
+Xl_rstb_1   vocm rstb vocm vdd sg13_lv_pmos w=20u l=0.13u ng=4
+Xl_rstb_2   vocm rstb vocm vdd sg13_lv_pmos w=8u  l=0.13u ng=2
 Cr_rstb   rstb 0 40f
 
 * dclk, one filter input
 Cdclk dclk 0 10f
 
-.tran 0.1n {tstop} 0 0.2n
+.tran 0.1n {tstop} 0 2n
 
 .control
 save v(phi1) v(phi2) v(phi1e) v(phi2e) v(dout) v(dclk) i(Vdd_clock)

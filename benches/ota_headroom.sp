@@ -119,7 +119,7 @@ Rdc_b2n b2n_target xboot2n.boosttop 1meg
 alterparam hold = 1
 reset
 save v(sum1p) v(sum1n) v(xboot2p.gate) v(x1p)
-tran 0.1n $&tstop_s
+tran 0.1n $&tstop_s 0 2n
 let sum_level = (v(sum1p) + v(sum1n)) / 2
 let boost = v(xboot2p.gate) - v(x1p)
 meas tran head_sum_cm_0 avg sum_level from=$&t_mid2_s to=$&t_end2_s
