@@ -162,13 +162,13 @@ set pi_deg = 57.29577951
 * the cycle. The response is the output common mode of the stepped copy less
 * that of the reference, sampled at the end of both phases from the cycle
 * before the step to 12 cycles after it, so the 2-cycle DAC pattern and the
-* drift after the path opens drop out. Trapezoidal steps gave the same
-* figures as gear steps with about a fifth fewer points.
+* drift after the path opens drop out. Trapezoidal steps at twice the usual
+* reltol gave the same figures as gear steps at 1e-4 in a third less time.
 
 alterparam hold = 1
 alterparam kboost = 0.86
 reset
-option method=trap
+option method=trap reltol=2e-4
 save v(xref.o2p) v(xref.o2n) v(xref.vocm) v(xref.sum2p) v(xref.sum2n) v(xref.x1p)
 save v(xref.xboot2p.gate) i(v.xref.vinjp) i(v.xref.vinjn) v(xstep.o2p) v(xstep.o2n) v(xstep.vocm)
 tran 0.1n $&tstop_s 0 0.5n
