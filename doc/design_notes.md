@@ -91,6 +91,41 @@ a deck as signoff wrote it, with one option or part changed.
     cause; the boosted-switch design of entry 14 read 0.24% and 0.05%
     there.
 
+16. **The common-mode margin missed every mode but one.** pm_cm_deg took
+    a per-cycle ratio from samples five cycles apart, which mixes the modes
+    of the response and cancels one that alternates. meas/cm_step.py now
+    finds the poles of the sampled step response by a matrix pencil of
+    its first differences and maps each pole to a margin. A real pole p is
+    read as the sampled loop k/(z − 1) with k = 1 − p, a complex pole by
+    the damping ratio of ln(p). The lowest margin over the modes and both
+    phase ends is printed, and cm_decay_per_cycle is the largest |p|. The
+    DAC pattern of the two copies differs a little once the step has moved
+    the operating point, which leaves a forced component in (−1)^m of
+    about 1 µV. A fit that treated it as a mode read it as undamped, so the
+    poles come from the sum of neighbouring samples, which cancels it.
+    Each response holds a fast pair, complex (0.22 to 0.43 at 79° to
+    136°) except for OTA1 at fast, where it is a real pole at −0.29, and
+    a slow real mode (0.59 to 0.77). The figures before and after are
+    listed in this table, from the runs of section 6.
+
+    | Figure | typ before | typ after | slow before | slow after | fast before | fast after |
+    |---|---|---|---|---|---|---|
+    | ota1 pm_cm_deg | 76.7 | 57.2 | 68.4 | 55.1 | 77.6 | 49.8 |
+    | ota1 cm_decay_per_cycle | 0.598 | 0.723 | 0.585 | 0.773 | 0.678 | 0.727 |
+    | ota2 pm_cm_deg | 75.4 | 52.7 | 76.1 | 53.1 | 75.4 | 52.4 |
+    | ota2 cm_decay_per_cycle | 0.507 | 0.633 | 0.59 | 0.661 | 0.56 | 0.594 |
+
+    The slowest mode of OTA1 at slow decays by 0.773 a cycle, above the
+    0.75 of ota1_cm_decay, so that row is now missed there.
+
+    No mode alternates from cycle to cycle at slow. The 70% overshoot of
+    OTA2 at slow is its first sample, which the step, starting 25 ns
+    before it, has reached only in part. It counts as the largest
+    excursion on the near side, against the peak one cycle later. After
+    the peak the response falls back by 0.8% of its excursion, and the
+    peak stands 24% above the final value. The overshoot is still counted
+    as before, from the samples after the step.
+
 ## 2 Switches and track-and-hold
 
 1. **Bootstrapped switch turn-off at the slow corner.** Xpgoff was gated by
@@ -295,3 +330,106 @@ a deck as signoff wrote it, with one option or part changed.
 10. **A schematic-only fault patch changed nothing once the OTA was
     extracted**, because the benches simulate the layout. The Miller
     capacitor fault now patches the layout script too and rebuilds it.
+
+## 6 Bench run time
+
+The CPU times below are single-threaded user seconds of `signoff sim` at
+the corner named, on the shared 8-core machine, where the same run varies
+by about 10% from one load to another.
+
+1. **The block benches took about 60 CPU-minutes against 20.** At typical
+   ota1_loop and ota2_loop took 168 and 188 s, int1_settling 240 s,
+   int1_reset 162 s, clock_timing 170 s, bias_startup 46 s and
+   ota_headroom 40 s, each at three corners. The benches with the clock
+   generator spend nearly all their steps on clock edges (int1_reset
+   took 830 time points a clock), so a step limit helps only the benches
+   whose waveforms rest between edges.
+2. **The OTA loop benches ran two transients at reltol 1e-5**, 88 s each,
+   because two runs take different time steps after the step and differ
+   by 5 to 15 µV at 1e-4. Both copies of the bench now sit in one matrix,
+   one with and one without the step, so they share every time step. At
+   reltol 1e-4 their difference matched the two runs at 1e-5 within
+   0.3 µV in every sample. The step now starts in cycle 2 and 13 cycles
+   follow it, against 21, which moved pm_cm_deg by less than 0.1 degree
+   and the decay by 0.002 in a truncated 21-cycle record.
+3. **Trapezoidal steps with chgtol = 1e-13 stopped int1_reset at 61 ns**
+   on a step too small at node vdd, which carries the board network.
+   Trapezoidal steps at the default chgtol ran at every corner, and at
+   reltol 2e-4 took 7000 time points against 13300 for gear steps at
+   1e-4.
+4. **Six clocks of reset before the int1_settling step moved settle_ns
+   by 0.4 ns at slow** (31.79 ns against 32.18 ns). In int1_reset the
+   output common mode of integrator 1 is still 140 mV from vocm after 6
+   clocks, 14.5 mV after 12 and 12.4 mV after 16, so the step began from
+   another operating point. The bench keeps 12 clocks, and int1_reset
+   keeps its 16, because its figure moves by 2 mV between 12 and 16.
+5. **A 2 ns step limit in the int1_settling reference run alone** left
+   the two runs 346 µV apart at the step at typical and 846 µV at slow,
+   where they had agreed within 1 µV. Both runs keep the 0.5 ns limit.
+6. **A boosted-plate path was suspected for the slow common-mode mode.**
+   The 0.72 mode of OTA1 at typical stayed within 0.001 with the four
+   bench-only boosted-plate paths at 1 TΩ in the transient, so the mode
+   is the circuit's own.
+7. **Reltol 4e-4 stopped int1_reset at 842 ns** on a step too small at
+   node vdd (trapezoidal steps, typical). In int1_settling it ran, but
+   moved end_error_pct from 0.0379% to 0.0345% for 15% less time. Both
+   benches stay at 2e-4, which ended at every corner.
+
+The changes and the CPU time of each bench are listed in this table. The
+fast-corner times before are those of ota1_loop and clock_timing, and the
+typical time for the other benches. quantizer_decision (23 runs of 8.7 to
+9.9 s), ota_offset (20 runs of 1.7 s) and switch_sweep (3 runs of 9 s) are
+unchanged.
+
+| Bench | Change | typ before, s | typ, slow, fast after, s | All corners before, s | All corners after, s |
+|---|---|---|---|---|---|
+| ota1_loop | two copies in one transient at reltol 2e-4 with trapezoidal steps, 15 clocks against 2 × 25 at 1e-5 | 168 | 64, 63, 67 | 539 | 194 |
+| ota2_loop | the same | 188 | 62, 63, 65 | 586 | 190 |
+| int1_settling | trapezoidal steps at reltol 2e-4 | 240 | 143, 161, 157 | 729 | 461 |
+| int1_reset | trapezoidal steps at reltol 2e-4, 2 ns step limit | 162 | 103, 113, 97 | 511 | 314 |
+| clock_timing | reltol 2e-4, 2 ns step limit against 0.2 ns, 72 load devices merged into 26 with m | 170 | 88, 90, 85 | 514 | 264 |
+| bias_startup | 2 ns step limit against 0.2 ns | 46 | 9, 8, 8 | 145 | 25 |
+| ota_headroom | 2 ns step limit against 0.1 ns | 40 | 26, 29, 24 | 123 | 78 |
+| quantizer_decision, ota_offset, switch_sweep | none | | | 261 | 261 |
+| Total | | | | 3408 (56.8 min) | 1787 (29.8 min) |
+
+The figures of the rows before and after are listed in this table, typical
+and slow from `signoff sim` runs of commit 3a888ed and of this change. The
+fast figures before are from scratch runs of the old decks (ota1_loop,
+clock_timing) or from the CI run of commit 5744956.
+
+| Figure | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| ota1 pm_integration_deg | 71.278 | 71.278 | 74.050 | 74.050 | 66.502 | 66.502 |
+| ota1 pm_hold_deg | 63.854 | 63.854 | 66.800 | 66.800 | 58.940 | 58.940 |
+| ota1 op_out_cm_error_mv | 11.322 | 11.274 | 11.164 | 11.172 | 15.548 | 15.586 |
+| ota1 op_sum_cm_error_mv | 0.305 | 0.307 | 0.164 | 0.159 | 2.148 | 2.151 |
+| ota1 op_boost_error_mv | 0.227 | 0.227 | 0.013 | 0.014 | 10.04 | 10.04 |
+| ota1 cm_overshoot_pct | 0.470 | 0.960 | 17.50 | 17.38 | 0.542 | 1.170 |
+| ota1 noise_in_uv | 9.131 | 9.131 | 8.256 | 8.256 | 9.659 | 9.659 |
+| ota2 pm_deg | 78.815 | 78.815 | 78.975 | 78.975 | 77.6 | 77.563 |
+| ota2 op_out_cm_error_mv | 6.772 | 6.777 | 9.658 | 9.668 | 8.9 | 8.879 |
+| ota2 op_sum_cm_error_mv | 0.208 | 0.209 | 0.103 | 0.099 | | 1.153 |
+| ota2 op_boost_error_mv | 0.224 | 0.223 | 0.014 | 0.013 | | 10.01 |
+| ota2 cm_overshoot_pct | 9.436 | 9.462 | 70.27 | 67.11 | 0.42 | 0.569 |
+| int1 settle_ns | 22.039 | 22.086 | 32.181 | 32.198 | 16.0 | 16.213 |
+| int1 end_error_pct | 0.0389 | 0.0379 | 0.0334 | 0.0353 | 0.050 | 0.0500 |
+| reset_tail1_margin_mv | 244.15 | 244.15 | 172.13 | 172.21 | 319 | 319.08 |
+| reset_tail2_margin_mv | 328.07 | 328.13 | 230.85 | 230.81 | 430 | 430.10 |
+| reset_out1_cm_error_mv | 12.372 | 12.344 | 30.683 | 30.659 | 4.8 | 4.779 |
+| reset_out2_cm_error_mv | 7.703 | 7.676 | 7.704 | 7.703 | 8.3 | 8.260 |
+| gap12_ns | 1.7508 | 1.7479 | 2.6557 | 2.6459 | 1.3095 | 1.3076 |
+| gap21_ns | 1.7182 | 1.7164 | 2.6030 | 2.5876 | 1.2866 | 1.2848 |
+| gap_max_ns | 1.7517 | 1.7482 | 2.6561 | 2.6486 | 1.3099 | 1.3081 |
+| early_lead1_ns | 0.8745 | 0.8710 | 1.2864 | 1.2860 | 0.6662 | 0.6628 |
+| early_lead2_ns | 0.6870 | 0.6861 | 0.9246 | 0.9267 | 0.5249 | 0.5242 |
+| early_lead_max_ns | 0.8749 | 0.8714 | 1.2887 | 1.2891 | 0.6665 | 0.6641 |
+| dout_setup_ns | 38.380 | 38.392 | 37.697 | 37.717 | 38.565 | 38.571 |
+| bias settle_us | 0.06821 | 0.06790 | 0.08002 | 0.07967 | 0.056 | 0.05513 |
+| ota_headroom headroom_min_mv | 16.613 | 16.612 | 72.497 | 72.497 | −37.2 | −37.161 |
+
+The common-mode margin and decay changed with their method (section 1,
+entry 16). The group still takes about 30 CPU-minutes against the 20 of
+the plan. int1_settling, int1_reset and clock_timing hold 1040 s of it, and
+nearly all of their steps are clock-generator edges in the 12 to 34 clocks
+that their figures need.
