@@ -152,20 +152,19 @@ def margin_deg(pole):
 # Figures
 # ============================================================================
 
-def overshoot_pct(response):
-    """Excursion past the final value against the largest one before it.
+def overshoot_pct(record):
+    """Peak past the final value against the whole step, in percent.
 
-    The samples are those after the step, as the deck took them before, so
-    a first sample that the step has only partly reached counts as an
-    excursion on the near side.
+    record[0] is the level before the step, so a first sample that the step
+    has only partly reached is a point on the rise and not an excursion.
     """
-    response = np.asarray(response, dtype=float)
-    final = np.mean(response[-TAIL:])
-    near = np.max(response - final)
-    far = np.max(final - response)
-    if far > near:
-        near, far = far, near
-    return 100 * far / near if near > 0 else 0.0
+    record = np.asarray(record, dtype=float)
+    final = np.mean(record[-TAIL:])
+    step = final - record[0]
+    if step == 0:
+        raise MeasureError("the step moved nothing, so it has no overshoot")
+    beyond = np.max((record[1:] - final) * np.sign(step))
+    return 100 * max(beyond, 0.0) / abs(step)
 
 
 def phase_figures(record):
@@ -179,7 +178,7 @@ def phase_figures(record):
         "poles": found,
         "margin": min(margin_deg(pole) for pole in found),
         "decay": max(abs(pole) for pole in found),
-        "overshoot": overshoot_pct(record[1:]),
+        "overshoot": overshoot_pct(record),
         "final": float(final),
     }
 

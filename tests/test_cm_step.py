@@ -152,10 +152,23 @@ def test_garbled_value(tmp_path):
     assert "pm_cm_deg" not in result.stdout
 
 
-def test_overshoot_after_the_step():
-    # rises past the final value, falls 10% of the step below it, settles
+def test_overshoot_against_the_whole_step():
     record = np.concatenate([[0.0], FINAL * np.array([1.5, 0.95] + [1.0] * (len(CYCLES) - 2))])
-    assert cm_step.overshoot_pct(record[1:]) == pytest.approx(10, abs=0.1)
+    assert cm_step.overshoot_pct(record) == pytest.approx(50, abs=0.1)
+
+
+def test_partial_first_sample_is_not_an_excursion():
+    record = np.concatenate([[0.0], FINAL * np.array([0.3, 1.24, 1.1] + [1.0] * (len(CYCLES) - 3))])
+    assert cm_step.overshoot_pct(record) == pytest.approx(24, abs=0.1)
+
+
+def test_overshoot_of_a_negative_step():
+    record = np.concatenate([[0.0], -FINAL * np.array([1.2, 0.9] + [1.0] * (len(CYCLES) - 2))])
+    assert cm_step.overshoot_pct(record) == pytest.approx(20, abs=0.1)
+
+
+def test_no_overshoot_reads_zero():
+    assert cm_step.overshoot_pct(first_order(0.3)) == pytest.approx(0, abs=0.01)
 
 
 def test_response_before_step(tmp_path):

@@ -89,7 +89,7 @@ a deck as signoff wrote it, with one option or part changed.
     that alternates every cycle cancels out of it. The transmission-gate
     CMFB switches, which have no overdrive at ss and −40 C, are the likely
     cause; the boosted-switch design of entry 14 read 0.24% and 0.05%
-    there.
+    there. Entry 16 shows that no mode alternates.
 
 16. **The common-mode margin missed every mode but one.** pm_cm_deg took
     a per-cycle ratio from samples five cycles apart, which mixes the modes
@@ -118,13 +118,18 @@ a deck as signoff wrote it, with one option or part changed.
     The slowest mode of OTA1 at slow decays by 0.773 a cycle, above the
     0.75 of ota1_cm_decay, so that row is now missed there.
 
-    No mode alternates from cycle to cycle at slow. The 70% overshoot of
-    OTA2 at slow is its first sample, which the step, starting 25 ns
-    before it, has reached only in part. It counts as the largest
-    excursion on the near side, against the peak one cycle later. After
-    the peak the response falls back by 0.8% of its excursion, and the
-    peak stands 24% above the final value. The overshoot is still counted
-    as before, from the samples after the step.
+    No mode alternates from cycle to cycle at slow, so entry 15 was wrong.
+    The 70% overshoot of OTA2 at slow was its first sample, which the step,
+    starting 25 ns before it, had reached only in part, counted as the
+    largest excursion on the near side against the peak one cycle later.
+    The overshoot is now the peak past the final value against the whole
+    step from the cycle before it, the usual definition. It reads 24 to
+    46% at every corner (ota1 38.6, 28.3 and 45.9%, ota2 30.5, 23.9 and
+    38.0% at typ, slow and fast, from the same runs), against 10%. The
+    response rises within a cycle past its final value through the output
+    stage, and the SC CMFB then pulls it back through the slow real mode,
+    without ringing, so the rows miss by the shape of a two-path loop
+    rather than by a small margin.
 
 ## 2 Switches and track-and-hold
 
