@@ -131,6 +131,30 @@ a deck as signoff wrote it, with one option or part changed.
     without ringing, so the rows miss by the shape of a two-path loop
     rather than by a small margin.
 
+17. **Resizing the CMFB capacitors trades overshoot against the fast
+    pair.** Scratch copies of the ota1_loop run folders with the extracted
+    OTA's sense (outp and outn to cmfb) and refresh capacitors resized
+    gave the figures in this table (pm_cm_deg, cm_decay_per_cycle,
+    cm_overshoot_pct).
+
+    | Sense, refresh (fF) | slow | typ | fast |
+    |---|---|---|---|
+    | 200, 200 (drawn) | 55.1, 0.773, 28.3% | 57.2, 0.723, 38.6% | 49.8, 0.727, 45.9% |
+    | 200, 400 | 55.0, 0.808, 25.5% | | |
+    | 400, 200 | 53.5, 0.377, 15.9% | | |
+    | 500, 200 | 58.6, 0.615, 12.4% | | |
+    | 600, 200 | 59.1, 0.686, 9.9% | 58.9, 0.511, 13.6% | 41.1, 0.508, 16.8% |
+    | 800, 200 | 59.4, 0.761, 6.5% | | |
+    | 800, 100 | 58.8, 0.849, 0.8% | | |
+    | 700, 250 | 59.5, 0.694, 9.4% | 61.2, 0.499, 13.6% | 40.2, 0.528, 16.4% |
+
+    A larger sense capacitor lowers the overshoot, but at fast the fast
+    pair moves towards the alternating mode and the margin falls below the
+    45 degrees of ota1_pm_cm, and ota1_pm_integration falls by about
+    3 degrees at fast under the added output load. No size meets the
+    overshoot and decay rows at every corner with ota1_pm_cm kept, so the
+    drawn sizes stay.
+
 ## 2 Switches and track-and-hold
 
 1. **Bootstrapped switch turn-off at the slow corner.** Xpgoff was gated by
