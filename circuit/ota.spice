@@ -66,12 +66,18 @@ Xsrc2 outn cmfb   vdd vdd sg13_lv_pmos w=52u l=0.5u ng=13 $ 13 units
 * Xcmsinkp and Xcmsinkn are one finger of each driver, so together they sink
 * what one driver unit sinks on average, and Xcmref, two Xsrc fingers as a
 * diode, sets the gate level at which Xsrc carries it. In reset the outputs
-* are shorted while the drivers are pushed apart by the DAC charge, so their
-* mean current is not the load current copied. A reference from ibias or
-* from loadg left the output common mode 30 to 37 mV low at slow.
+* are shorted while the drivers are pushed far apart, and their mean current
+* is then well above the load current copied. A reference from ibias or from
+* loadg left the output common mode 24 to 37 mV low at slow.
 Xcmref   cmref cmref  vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ two Xsrc fingers
 Xcmsinkp cmref firstn vss vss sg13_lv_nmos w=6u l=1.5u      $ one Xdrv1 finger
 Xcmsinkn cmref firstp vss vss sg13_lv_nmos w=6u l=1.5u      $ one Xdrv2 finger
+
+* While the first stage starts, the sinks are off and the refresh pumps cmref
+* above vdd, which stopped the slow run with a timestep too small. 200 fF
+* holds it there.
+Xcrefp   cmref vss cap_cmim w=8.1u l=8.1u                   $ 100 fF
+Xcrefn   cmref vss cap_cmim w=8.1u l=8.1u                   $ 100 fF, one a side
 
 * ============================================================================
 * Miller compensation

@@ -55,6 +55,9 @@ DEVICES = [
     ("Xcmn",      "cmim",  11.5,  11.5,  1,  ("outn",   "cmfb"),             "cap_n"),
     ("Xcsn",      "cmim",  11.5,  11.5,  1,  ("refan",  "refbn"),            "cap_n"),
 
+    ("Xcrefp",    "cmim",  8.1,   8.1,   1,  ("cmref",  "vss"),              "cap_p"),
+    ("Xcrefn",    "cmim",  8.1,   8.1,   1,  ("cmref",  "vss"),              "cap_n"),
+
     ("Xs1pn",     "nmos",  1,     1,     1,  ("refap",  "phi1",   "vocm"),   "switch_n"),
     ("Xs2pn",     "nmos",  1,     1,     1,  ("refbp",  "phi1",   "cmref"),  "switch_n"),
     ("Xs3pn",     "nmos",  1,     1,     1,  ("refap",  "phi2",   "outp"),   "switch_n"),

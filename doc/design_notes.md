@@ -90,6 +90,33 @@ a deck as signoff wrote it, with one option or part changed.
     CMFB switches, which have no overdrive at ss and −40 C, are the likely
     cause; the boosted-switch design of entry 14 read 0.24% and 0.05%
     there.
+16. **The output common mode sat 24 to 37 mV below vocm at the end of
+    reset at slow** (int1_reset, schematic OTA −24.3 mV, extracted
+    −30.7 mV). In reset the outputs are shorted and the differential loop is
+    open, so any input offset drives the stages apart. In a scratch run at
+    slow Xdrv1 carried 33 µA with its gate at 0.32 V while loadg sat at
+    0.40 V, and Xsrc1 carried 194 µA, the rest flowing through the short.
+    The mean driver current is then well above the load current copied to
+    the drivers, and the CMFB gate must sit about 28 mV below ibias1. A
+    reference copied from loadg (one driver finger into one Xsrc finger)
+    read −36.7 mV. The reference is now a diode of two Xsrc fingers fed by
+    one finger of each driver, gated by firstn and firstp, which follows
+    the mean driver current. It read −4.5 mV on the schematic in a scratch
+    run, and 5.9 mV extracted at slow with the capacitor of entry 17.
+17. **int1_reset at slow stopped with a timestep too small** 4 ns after
+    the release of pd, with the extracted OTA and the new reference. cmref
+    had risen to 1.20 V against vdd = 1.08 V. While the first stage starts,
+    the replica sinks are off and the refresh capacitors pump charge into
+    cmref, which then has only the diode, off above vdd. A scratch copy
+    with 200 fF on cmref ran through, so cmref now carries two 100 fF MIM
+    capacitors to vss, one on each side of the axis.
+18. **The clocked common-mode step differs between the schematic and the
+    extracted OTA at slow.** With the new reference the schematic read
+    2.7% overshoot and 74.8° (scratch run of ota1_loop), the extracted OTA
+    12.8% and 45.8°, against 17.5% and 68.4° for the extracted OTA with
+    the old reference. The overshoot row improves in both, and pm_cm_deg
+    is not reliable there (ota_pm_cm_method in signoff/pending). The
+    alternating mode of entry 15 stays with the transmission gates.
 
 ## 2 Switches and track-and-hold
 
@@ -295,3 +322,9 @@ a deck as signoff wrote it, with one option or part changed.
 10. **A schematic-only fault patch changed nothing once the OTA was
     extracted**, because the benches simulate the layout. The Miller
     capacitor fault now patches the layout script too and rebuilds it.
+11. **The CMFB reference is drawn without moving the core.** Xcmsinkp and
+    Xcmsinkn sit in the driver groups beside the loads, mirrored, so firstn
+    and firstp each carry one more gate of the same size. The 100 fF cmref
+    capacitors close each capacitor row, and their DEVICES rows stand apart
+    from the Miller capacitor rows so that tests/faults/ota_miller_cap.patch
+    still applies.
