@@ -73,9 +73,9 @@ Xcmref   cmref cmref  vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ two Xsrc fingers
 Xcmsinkp cmref firstn vss vss sg13_lv_nmos w=6u l=1.5u      $ one Xdrv1 finger
 Xcmsinkn cmref firstp vss vss sg13_lv_nmos w=6u l=1.5u      $ one Xdrv2 finger
 
-* While the first stage starts, the sinks are off and the refresh pumps cmref
-* above vdd, which stopped the slow run with a timestep too small. 200 fF
-* holds it there.
+* While the first stage starts, the sinks are off and the refresh pumps charge
+* into cmref, which rose above vdd and stopped the slow run on a timestep too
+* small. With 200 fF on cmref the run goes through.
 Xcrefp   cmref vss cap_cmim w=8.1u l=8.1u                   $ 100 fF
 Xcrefn   cmref vss cap_cmim w=8.1u l=8.1u                   $ 100 fF, one a side
 
