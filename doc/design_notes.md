@@ -122,16 +122,17 @@ a deck as signoff wrote it, with one option or part changed.
     two 1/0.5 µm switches, with phi and phib from the clock driver of the
     loop benches, the level through 300 Ω and the far plates 0.31 V away.
     The largest voltage between two terminals of any device was 1.160 V at
-    slow (Xpgon1 gate to source, the bottom-plate kick), 1.248 V at typ
-    (the same) and 1.346 V at fast (Xtogate gate to source as the phase
-    starts, with the charged plate at 1.336 V and the gate still at vss).
-    The phib line of that driver alone reaches 1.100 V, 1.217 V and
-    1.333 V. In a copy of int1_reset at slow with four boost circuits, the
-    shared header node rose to 1.155 V. Lifting the bottom plate with a
-    phi-gated NMOS as well moved the largest figure at slow to 1.108 V,
-    between the charged plate and the gate, and a cascode under the pgate
-    pull-down read 1.375 V at fast. The CMFB switches stay transmission
-    gates.
+    slow (Xpgon1 gate to source, the bottom-plate kick), 1.248 V at typ (the
+    same) and 1.346 V at fast (Xtogate gate to source as the phase starts,
+    with the charged plate at 1.336 V and the gate still at vss). The phib
+    line of that driver alone reaches 1.100 V, 1.217 V and 1.333 V. In a
+    copy of int1_reset at slow with four boost circuits, the shared header
+    node rose to 1.155 V. Without the headers, Xcharge drawing from vdd, the
+    largest figures were 1.139 V, 1.232 V and 1.346 V, 14 to 40 mV above the
+    phib line. Lifting the bottom plate with a phi-gated NMOS as well moved
+    the largest figure at slow to 1.108 V, between the charged plate and the
+    gate, and a cascode under the pgate pull-down read 1.375 V at fast. The
+    CMFB switches stay transmission gates.
 
 ## 2 Switches and track-and-hold
 
