@@ -154,6 +154,49 @@ a deck as signoff wrote it, with one option or part changed.
     3 degrees at fast under the added output load. No size meets the
     overshoot and decay rows at every corner with ota1_pm_cm kept, so the
     drawn sizes stay.
+    there.
+18. **The output common mode sat 24 to 37 mV below vocm at the end of
+    reset at slow** (int1_reset, schematic OTA −24.3 mV, extracted
+    −30.7 mV). In reset the outputs are shorted and the differential loop is
+    open, so any input offset drives the stages apart. In a scratch run at
+    slow Xdrv1 carried 33 µA with its gate at 0.32 V while loadg sat at
+    0.40 V, and Xsrc1 carried 194 µA, the rest flowing through the short.
+    The mean driver current is then well above the load current copied to
+    the drivers, and the CMFB gate must sit about 28 mV below ibias1. A
+    reference copied from loadg (one driver finger into one Xsrc finger)
+    read −36.7 mV. The reference is now a diode of two Xsrc fingers fed by
+    one finger of each driver, gated by firstn and firstp, which follows
+    the mean driver current. It read −4.5 mV on the schematic in a scratch
+    run, and 5.9 mV extracted at slow with the capacitor of entry 19.
+19. **int1_reset at slow stopped with a timestep too small** 4 ns after
+    the release of pd, with the extracted OTA and the new reference. cmref
+    had risen to 1.20 V against vdd = 1.08 V. While the first stage starts,
+    the replica sinks are off and the refresh capacitors pump charge into
+    cmref, which then has only the diode, off above vdd. A scratch copy
+    with 200 fF on cmref ran through, so cmref now carries two 100 fF MIM
+    capacitors to vss, one on each side of the axis.
+20. **The clocked common-mode step differs between the schematic and the
+    extracted OTA at slow.** With the new reference the schematic read
+    2.7% overshoot and 74.8° (scratch run of ota1_loop), the extracted OTA
+    12.8% and 45.8°, against 17.5% and 68.4° for the extracted OTA with
+    the old reference. These figures were read with the five-cycle ratio
+    and the overshoot count that entry 16 replaced.
+21. **The boost circuits of entry 14 see more than vdd in more places than
+    two.** A scratch bench held one boost circuit of commit debc444 and its
+    two 1/0.5 µm switches, with phi and phib from the clock driver of the
+    loop benches, the level through 300 Ω and the far plates 0.31 V away.
+    The largest voltage between two terminals of any device was 1.160 V at
+    slow (Xpgon1 gate to source, the bottom-plate kick), 1.248 V at typ (the
+    same) and 1.346 V at fast (Xtogate gate to source as the phase starts,
+    with the charged plate at 1.336 V and the gate still at vss). The phib
+    line of that driver alone reaches 1.100 V, 1.217 V and 1.333 V. In a
+    copy of int1_reset at slow with four boost circuits, the shared header
+    node rose to 1.155 V. Without the headers, Xcharge drawing from vdd, the
+    largest figures were 1.139 V, 1.232 V and 1.346 V, 14 to 40 mV above the
+    phib line. Lifting the bottom plate with a phi-gated NMOS as well moved
+    the largest figure at slow to 1.108 V, between the charged plate and the
+    gate, and a cascode under the pgate pull-down read 1.375 V at fast. The
+    CMFB switches stay transmission gates.
 
 ## 2 Switches and track-and-hold
 
@@ -386,6 +429,12 @@ a deck as signoff wrote it, with one option or part changed.
 10. **A schematic-only fault patch changed nothing once the OTA was
     extracted**, because the benches simulate the layout. The Miller
     capacitor fault now patches the layout script too and rebuilds it.
+11. **The CMFB reference is drawn without moving the core.** Xcmsinkp and
+    Xcmsinkn sit in the driver groups beside the loads, mirrored, so firstn
+    and firstp each carry one more gate of the same size. The 100 fF cmref
+    capacitors close each capacitor row, and their DEVICES rows stand apart
+    from the Miller capacitor rows so that tests/faults/ota_miller_cap.patch
+    still applies.
 
 ## 6 Bench run time
 
