@@ -44,18 +44,18 @@ Bin2n in2n 0 v = v(vcmi) + (v(o2p) - v(o2n)) / 2
 * at the steady state of the switched-capacitor network, as in the OTA loop
 * testbenches. The refresh-capacitor plates are tied to their phase-1 levels.
 
-Bdc_cmfb1 cmfb1_target 0 v = v(xota1.cmref) + (v(o1p) + v(o1n)) / 2 - v(vocm)
+Bdc_cmfb1 cmfb1_target 0 v = v(ibias1) + (v(o1p) + v(o1n)) / 2 - v(vocm)
 Rdc_cmfb1 cmfb1_target xota1.cmfb 1meg
-Bdc_cmfb2 cmfb2_target 0 v = v(xota2.cmref) + (v(o2p) + v(o2n)) / 2 - v(vocm)
+Bdc_cmfb2 cmfb2_target 0 v = v(ibias2) + (v(o2p) + v(o2n)) / 2 - v(vocm)
 Rdc_cmfb2 cmfb2_target xota2.cmfb 1meg
 Rdc_ref1ap xota1.refap vocm 1meg
 Rdc_ref1an xota1.refan vocm 1meg
-Rdc_ref1bp xota1.refbp xota1.cmref 1meg
-Rdc_ref1bn xota1.refbn xota1.cmref 1meg
+Rdc_ref1bp xota1.refbp ibias1 1meg
+Rdc_ref1bn xota1.refbn ibias1 1meg
 Rdc_ref2ap xota2.refap vocm 1meg
 Rdc_ref2an xota2.refan vocm 1meg
-Rdc_ref2bp xota2.refbp xota2.cmref 1meg
-Rdc_ref2bn xota2.refbn xota2.cmref 1meg
+Rdc_ref2bp xota2.refbp ibias2 1meg
+Rdc_ref2bn xota2.refbn ibias2 1meg
 
 .control
 op

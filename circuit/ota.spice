@@ -16,7 +16,6 @@ Xpdn2 pdlow pd  vss   vss sg13_lv_nmos w=0.5u l=0.13u
 
 Xoffbias ibias pdb vdd  vdd sg13_lv_pmos w=1u l=0.13u    $ mirror gates to vdd
 Xoffcmfb cmfb  pdb vdd  vdd sg13_lv_pmos w=1u l=0.13u    $ output loads to vdd
-Xoffcmref cmref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u    $ CMFB reference to vdd
 Xoffload loadg pd  vss  vss sg13_lv_nmos w=1u l=0.13u    $ first-stage loads to vss
 
 * ============================================================================
@@ -62,23 +61,6 @@ Xdrv2 outn firstp vss vss sg13_lv_nmos w=78u l=1.5u ng=13 $ 260 uA
 Xsrc1 outp cmfb   vdd vdd sg13_lv_pmos w=52u l=0.5u ng=13 $ 13 units, set by the CMFB
 Xsrc2 outn cmfb   vdd vdd sg13_lv_pmos w=52u l=0.5u ng=13 $ 13 units
 
-* CMFB reference
-* Xcmsinkp and Xcmsinkn are one finger of each driver, so together they sink
-* what one driver unit sinks on average, and Xcmref, two Xsrc fingers as a
-* diode, sets the gate level at which Xsrc carries it. In reset the outputs
-* are shorted while the drivers are pushed far apart, and their mean current
-* is then well above the load current copied. A reference from ibias or from
-* loadg left the output common mode 24 to 37 mV low at slow.
-Xcmref   cmref cmref  vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ two Xsrc fingers
-Xcmsinkp cmref firstn vss vss sg13_lv_nmos w=6u l=1.5u      $ one Xdrv1 finger
-Xcmsinkn cmref firstp vss vss sg13_lv_nmos w=6u l=1.5u      $ one Xdrv2 finger
-
-* While the first stage starts, the sinks are off and the refresh pumps charge
-* into cmref, which rose above vdd and stopped the slow run on a timestep too
-* small. With 200 fF on cmref the run goes through.
-Xcrefp   cmref vss cap_cmim w=8.1u l=8.1u                   $ 100 fF
-Xcrefn   cmref vss cap_cmim w=8.1u l=8.1u                   $ 100 fF, one a side
-
 * ============================================================================
 * Miller compensation
 * ============================================================================
@@ -104,8 +86,8 @@ Xcsn refan refbn cap_cmim w=11.5u l=11.5u               $ 200 fF
 * (low threshold) in parallel with a PMOS.
 Xs1pn refap phi1 vocm  vss sg13_lv_nmos w=1u l=1u
 Xs1pp refap phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xs2pn refbp phi1 cmref vss sg13_lv_nmos w=1u l=1u
-Xs2pp refbp phi1b cmref vdd sg13_lv_pmos w=1u l=0.13u
+Xs2pn refbp phi1 ibias vss sg13_lv_nmos w=1u l=1u
+Xs2pp refbp phi1b ibias vdd sg13_lv_pmos w=1u l=0.13u
 Xs3pn refap phi2 outp  vss sg13_lv_nmos w=1u l=1u
 Xs3pp refap phi2b outp vdd sg13_lv_pmos w=1u l=0.13u
 Xs4pn refbp phi2 cmfb  vss sg13_lv_nmos w=1u l=1u
@@ -113,8 +95,8 @@ Xs4pp refbp phi2b cmfb vdd sg13_lv_pmos w=1u l=0.13u
 
 Xs1nn refan phi1 vocm  vss sg13_lv_nmos w=1u l=1u
 Xs1np refan phi1b vocm vdd sg13_lv_pmos w=1u l=0.13u
-Xs2nn refbn phi1 cmref vss sg13_lv_nmos w=1u l=1u
-Xs2np refbn phi1b cmref vdd sg13_lv_pmos w=1u l=0.13u
+Xs2nn refbn phi1 ibias vss sg13_lv_nmos w=1u l=1u
+Xs2np refbn phi1b ibias vdd sg13_lv_pmos w=1u l=0.13u
 Xs3nn refan phi2 outn  vss sg13_lv_nmos w=1u l=1u
 Xs3np refan phi2b outn vdd sg13_lv_pmos w=1u l=0.13u
 Xs4nn refbn phi2 cmfb  vss sg13_lv_nmos w=1u l=1u

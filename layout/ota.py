@@ -20,8 +20,6 @@ DEVICES = [
     ("Xpdp2",     "pmos",  0.5,   0.13,  1,  ("pdb",    "pd",     "pdmid"),  "bias_p"),
     ("Xoffbias",  "pmos",  1,     0.13,  1,  ("ibias",  "pdb",    "vdd"),    "bias_p"),
     ("Xoffcmfb",  "pmos",  1,     0.13,  1,  ("cmfb",   "pdb",    "vdd"),    "bias_p"),
-    ("Xoffcmref", "pmos",  1,     0.13,  1,  ("cmref",  "pdb",    "vdd"),    "bias_p"),
-    ("Xcmref",    "pmos",  8,     0.5,   2,  ("cmref",  "cmref",  "vdd"),    "bias_p"),
     ("Xref",      "pmos",  4,     0.5,   2,  ("ibias",  "ibias",  "vdd"),    "bias_p"),
     ("Xtail",     "pmos",  32,    0.5,   8,  ("tail",   "ibias",  "tails"),  "bias_p"),
     ("Xten",      "pmos",  40,    0.13,  8,  ("tails",  "pd",     "vdd"),    "bias_p"),
@@ -35,8 +33,6 @@ DEVICES = [
     ("Xsrc1",     "pmos",  52,    0.5,   13, ("outp",   "cmfb",   "vdd"),    "source_p"),
     ("Xdrv1",     "nmos",  78,    1.5,   13, ("outp",   "firstn", "vss"),    "stage_p"),
     ("Xld1",      "nmos",  24,    1.5,   4,  ("firstn", "loadg",  "vss"),    "stage_p"),
-    ("Xcmsinkp",  "nmos",  6,     1.5,   1,  ("cmref",  "firstn", "vss"),    "stage_p"),
-    ("Xcmsinkn",  "nmos",  6,     1.5,   1,  ("cmref",  "firstp", "vss"),    "stage_n"),
     ("Xld2",      "nmos",  24,    1.5,   4,  ("firstp", "loadg",  "vss"),    "stage_n"),
     ("Xdrv2",     "nmos",  78,    1.5,   13, ("outn",   "firstp", "vss"),    "stage_n"),
     ("Xsrc2",     "pmos",  52,    0.5,   13, ("outn",   "cmfb",   "vdd"),    "source_n"),
@@ -55,24 +51,21 @@ DEVICES = [
     ("Xcmn",      "cmim",  11.5,  11.5,  1,  ("outn",   "cmfb"),             "cap_n"),
     ("Xcsn",      "cmim",  11.5,  11.5,  1,  ("refan",  "refbn"),            "cap_n"),
 
-    ("Xcrefp",    "cmim",  8.1,   8.1,   1,  ("cmref",  "vss"),              "cap_p"),
-    ("Xcrefn",    "cmim",  8.1,   8.1,   1,  ("cmref",  "vss"),              "cap_n"),
-
     ("Xs1pn",     "nmos",  1,     1,     1,  ("refap",  "phi1",   "vocm"),   "switch_n"),
-    ("Xs2pn",     "nmos",  1,     1,     1,  ("refbp",  "phi1",   "cmref"),  "switch_n"),
+    ("Xs2pn",     "nmos",  1,     1,     1,  ("refbp",  "phi1",   "ibias"),  "switch_n"),
     ("Xs3pn",     "nmos",  1,     1,     1,  ("refap",  "phi2",   "outp"),   "switch_n"),
     ("Xs4pn",     "nmos",  1,     1,     1,  ("refbp",  "phi2",   "cmfb"),   "switch_n"),
     ("Xs4nn",     "nmos",  1,     1,     1,  ("refbn",  "phi2",   "cmfb"),   "switch_n"),
     ("Xs3nn",     "nmos",  1,     1,     1,  ("refan",  "phi2",   "outn"),   "switch_n"),
-    ("Xs2nn",     "nmos",  1,     1,     1,  ("refbn",  "phi1",   "cmref"),  "switch_n"),
+    ("Xs2nn",     "nmos",  1,     1,     1,  ("refbn",  "phi1",   "ibias"),  "switch_n"),
     ("Xs1nn",     "nmos",  1,     1,     1,  ("refan",  "phi1",   "vocm"),   "switch_n"),
     ("Xs1pp",     "pmos",  1,     0.13,  1,  ("refap",  "phi1b",  "vocm"),   "switch_p"),
-    ("Xs2pp",     "pmos",  1,     0.13,  1,  ("refbp",  "phi1b",  "cmref"),  "switch_p"),
+    ("Xs2pp",     "pmos",  1,     0.13,  1,  ("refbp",  "phi1b",  "ibias"),  "switch_p"),
     ("Xs3pp",     "pmos",  1,     0.13,  1,  ("refap",  "phi2b",  "outp"),   "switch_p"),
     ("Xs4pp",     "pmos",  1,     0.13,  1,  ("refbp",  "phi2b",  "cmfb"),   "switch_p"),
     ("Xs4np",     "pmos",  1,     0.13,  1,  ("refbn",  "phi2b",  "cmfb"),   "switch_p"),
     ("Xs3np",     "pmos",  1,     0.13,  1,  ("refan",  "phi2b",  "outn"),   "switch_p"),
-    ("Xs2np",     "pmos",  1,     0.13,  1,  ("refbn",  "phi1b",  "cmref"),  "switch_p"),
+    ("Xs2np",     "pmos",  1,     0.13,  1,  ("refbn",  "phi1b",  "ibias"),  "switch_p"),
     ("Xs1np",     "pmos",  1,     0.13,  1,  ("refan",  "phi1b",  "vocm"),   "switch_p"),
 ]
 
@@ -81,9 +74,8 @@ DEVICES = [
 # mirrored, stand between it and the outputs, whose spans differ. An empty
 # track splits the p and n halves of the CMFB plates.
 TRACKS = ["vss", "inp", "tail", "inn", "vdd", "firstn", "loadg", "firstp", "tails",
-          "outp", "zp", "cmfb", "zn", "outn", "ibias", "cmref", "pd", "pdb", "pdmid",
-          "pdlow", "vocm", "refap", "refbp", None, "refbn", "refan", "phi1", "phi1b", "phi2",
-          "phi2b"]
+          "outp", "zp", "cmfb", "zn", "outn", "ibias", "pd", "pdb", "pdmid", "pdlow",
+          "vocm", "refap", "refbp", None, "refbn", "refan", "phi1", "phi1b", "phi2", "phi2b"]
 
 # The supplies carry the whole OTA current, up to 0.7 mA in OTA1.
 SUPPLY_TRACKS = {"vdd": 1.0, "vss": 1.0}

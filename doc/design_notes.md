@@ -164,16 +164,15 @@ a deck as signoff wrote it, with one option or part changed.
     The mean driver current is then well above the load current copied to
     the drivers, and the CMFB gate must sit about 28 mV below ibias1. A
     reference copied from loadg (one driver finger into one Xsrc finger)
-    read −36.7 mV. The reference is now a diode of two Xsrc fingers fed by
-    one finger of each driver, gated by firstn and firstp, which follows
-    the mean driver current. It read −4.5 mV on the schematic in a scratch
+    read −36.7 mV. A diode of two Xsrc fingers fed by one finger of each
+    driver, gated by firstn and firstp, follows the mean driver current. It read −4.5 mV on the schematic in a scratch
     run, and 5.9 mV extracted at slow with the capacitor of entry 19.
 19. **int1_reset at slow stopped with a timestep too small** 4 ns after
     the release of pd, with the extracted OTA and the new reference. cmref
     had risen to 1.20 V against vdd = 1.08 V. While the first stage starts,
     the replica sinks are off and the refresh capacitors pump charge into
     cmref, which then has only the diode, off above vdd. A scratch copy
-    with 200 fF on cmref ran through, so cmref now carries two 100 fF MIM
+    with 200 fF on cmref ran through, so cmref carried two 100 fF MIM
     capacitors to vss, one on each side of the axis.
 20. **The clocked common-mode step differs between the schematic and the
     extracted OTA at slow.** With the new reference the schematic read
@@ -197,6 +196,22 @@ a deck as signoff wrote it, with one option or part changed.
     the largest figure at slow to 1.108 V, between the charged plate and the
     gate, and a cascode under the pgate pull-down read 1.375 V at fast. The
     CMFB switches stay transmission gates.
+22. **The replica reference of entry 18 cost the common-mode margin, so it
+    was taken out again.** With it drawn, and an NMOS enable under each
+    sink so that the sink path keeps two off devices in power-down (without
+    them pd_current read 0.546 µA at fast, with them 0.223 µA), the
+    extracted OTA read reset_out1_cm 9.1 and 2.2 mV at slow and typ, but
+    ota2_pm_cm 44.6, 45.3 and 46.6 degrees and ota1_pm_cm 45.7, 48.5 and
+    48.5 degrees at slow, typ and fast, against 53.1 and 55.1 degrees at
+    slow without it, with the overshoot at 43 to 53% (`signoff sim`, pole
+    method of entry 16). The sinks take their gates from firstn and firstp,
+    which the Miller capacitors tie to the outputs, so cmref follows the
+    output common mode within a cycle and closes a second path round the
+    CMFB that works against it. int1_reset at fast then stopped on a step
+    too small at 0.72 µs. The reference is ibias again, and reset_out1_cm
+    stays open at slow after three attempts (the reference moved by a fixed
+    −28 mV in a scratch copy, the loadg replica, and this one). A replica
+    whose level is filtered well below the clock rate is the next attempt.
 
 ## 2 Switches and track-and-hold
 
@@ -429,12 +444,13 @@ a deck as signoff wrote it, with one option or part changed.
 10. **A schematic-only fault patch changed nothing once the OTA was
     extracted**, because the benches simulate the layout. The Miller
     capacitor fault now patches the layout script too and rebuilds it.
-11. **The CMFB reference is drawn without moving the core.** Xcmsinkp and
-    Xcmsinkn sit in the driver groups beside the loads, mirrored, so firstn
-    and firstp each carry one more gate of the same size. The 100 fF cmref
-    capacitors close each capacitor row, and their DEVICES rows stand apart
-    from the Miller capacitor rows so that tests/faults/ota_miller_cap.patch
-    still applies.
+11. **The replica reference of OTA entry 18 was drawn without moving the
+    core** (commit 3a8395e, taken out again with it). Xcmsinkp and
+    Xcmsinkn sat in the driver groups beside the loads, mirrored, and the
+    100 fF cmref capacitors closed each capacitor row, with their DEVICES
+    rows apart from the Miller capacitor rows so that
+    tests/faults/ota_miller_cap.patch still applied. DRC and LVS were
+    clean with the sink enables added.
 
 ## 6 Bench run time
 
