@@ -70,10 +70,6 @@ Cdclk  dclk 0 10f
 * at the step (20 ohm and 10 nF), and their recovery in the long phase moved
 * x1 by 0.5 mV, which read as a slow settling tail.
 .ic v(vrefp)=0.8 v(vrefn)=0
-
-* Trapezoidal steps at twice the usual reltol take 45% less time than gear
-* steps at 1e-4 here and moved settle_ns by 0.05 ns at typical.
-.option method=trap reltol=2e-4
 .tran 0.05n {tstop} 0 0.5n uic
 
 .control

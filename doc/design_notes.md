@@ -494,7 +494,12 @@ by about 10% from one load to another.
 7. **Reltol 4e-4 stopped int1_reset at 842 ns** on a step too small at
    node vdd (trapezoidal steps, typical). In int1_settling it ran, but
    moved end_error_pct from 0.0379% to 0.0345% for 15% less time. Both
-   benches stay at 2e-4, which ended at every corner.
+   benches went to 2e-4, which ended at every corner.
+8. **Trapezoidal steps at reltol 2e-4 stopped int1_settling at two
+   crossings** (ff, −40 C, 1.32 V at 60.5 ns and tt with wcs passives at
+   374 ns, step too small, `make crossings`). With gear steps at 1e-4
+   both ran (14.27 and 24.49 ns), so int1_settling is back at gear steps
+   at 1e-4, about 230 s a corner.
 
 The changes and the CPU time of each bench are listed in this table. The
 fast-corner times before are those of ota1_loop and clock_timing, and the
@@ -506,7 +511,7 @@ unchanged.
 |---|---|---|---|---|---|
 | ota1_loop | two copies in one transient at reltol 2e-4 with trapezoidal steps, 15 clocks against 2 × 25 at 1e-5 | 168 | 64, 63, 67 | 539 | 194 |
 | ota2_loop | the same | 188 | 62, 63, 65 | 586 | 190 |
-| int1_settling | trapezoidal steps at reltol 2e-4 | 240 | 143, 161, 157 | 729 | 461 |
+| int1_settling | none kept (entry 8) | 240 | | 729 | 729 |
 | int1_reset | trapezoidal steps at reltol 2e-4, 2 ns step limit | 162 | 103, 113, 97 | 511 | 314 |
 | clock_timing | reltol 2e-4, 2 ns step limit against 0.2 ns, 72 load devices merged into 26 with m | 170 | 88, 90, 85 | 514 | 264 |
 | bias_startup | 2 ns step limit against 0.2 ns | 46 | 9, 8, 8 | 145 | 25 |
