@@ -67,7 +67,10 @@ Cc_dclk c_dclk 0 10f
 * steps are used here, because trapezoidal steps stop on a step too small at
 * the fast corner while the supply comes up.
 .option method=gear reltol=2e-4 rshunt=1e13
-.tran 0.5n {tstop} uic
+
+* Without a step limit ngspice takes the 0.5 ns print step as its limit, and
+* the quiet stretches between clock edges then set the cost of the run.
+.tran 0.5n {tstop} 0 20n uic
 
 .control
 save i(Vsupply) i(Vbias) i(Vclock) i(Vboot) i(Vnet1) i(Vnet2) i(Vota1) i(Vota2) i(Vquant)

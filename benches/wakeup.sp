@@ -6,12 +6,13 @@
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/isoclocksigma_seq.vvp"]
 
 * 0.25 of full scale, so the 32 outputs after ready hold 20 ones. Ready
-* comes about 34 clocks after enable.
+* comes 34.1 clocks after enable and the 32nd dclk rise after it at 65.7,
+* so the run ends 1.3 clocks after that rise.
 .param vin_diff = 0.2
 .param vin_cm   = 0.4
 .param tclk     = 78.125n
 .param tenable  = {3 * tclk + 10n}
-.param tstop    = {tenable + 70 * tclk}
+.param tstop    = {tenable + 67 * tclk}
 .csparam half   = {vdd / 2}
 .csparam tclk_s = {tclk}
 .csparam tstop_s = {tstop}
