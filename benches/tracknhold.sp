@@ -12,7 +12,7 @@
 .param tedge    = 100p
 .param lead     = 12
 .param count    = 1024
-.param step_max = 2n
+.param step_max = 5n
 
 * held value is read after phi1e has opened the top plates, just before phi1
 .param tfirst   = {lead * tsample + twidth - 0.3n}
@@ -145,10 +145,13 @@ Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 
 * The output step equals the sampling period and the output starts at the
 * first sample, so linearize below lands exactly on the sampling instants.
-* step_max bounds only the flat parts of each phase. It is 2 ns, as in the
-* whole-modulator decks, because a 3.5 ns step into a phi1 edge left the
-* first step of the edge without a Newton solution at the slow corner.
+* step_max bounds only the flat parts of each phase.
 .tran {tsample} {tlast + 1n} {tfirst} {step_max}
+
+* A charge tolerance of 0.1 fC, ten times the default, nearly halves the
+* time points, most of which fall on the phase edges. Trapezoidal steps
+* would save another third, but they leave a spur floor near -132 dBc.
+.option chgtol=1e-13
 
 .control
 save v(botp) v(botn) v(xnet.topp) v(xnet.topn)

@@ -145,13 +145,13 @@ Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 
 * The output step equals the sampling period and the output starts at the
 * first sample, so linearize below lands exactly on the sampling instants.
-* step_max bounds only the flat parts of each phase, at half the 2 ns of the
-* sign-off deck.
+* step_max bounds only the flat parts of each phase, at a fifth of the 5 ns
+* of the sign-off deck.
 .tran {tsample} {tlast + 1n} {tfirst} {step_max}
 
 .control
 * a tenth of the sign-off tolerances, to show that the spurs are not numerical
-option reltol=1e-5 abstol=1e-13 vntol=1e-7
+option reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-14
 save v(botp) v(botn) v(xnet.topp) v(xnet.topn)
 run
 
