@@ -120,6 +120,39 @@ a deck as signoff wrote it, with one option or part changed.
    The KLU solver moved the stop to 94.531 µs, again on a phi1 edge. A 2 ns
    step limit, as in the whole-modulator decks, lets every corner finish.
 
+6. **tracknhold took 690 CPU-seconds at typical** (`signoff sim`) against
+   8 CPU-minutes a corner. In a 36-sample scratch copy about 80% of the
+   370 accepted points of each sample fell on the seven phase edges, so
+   the step limit alone saved little (8% from 2 ns to 5 ns). A charge
+   tolerance (chgtol) of 1e-13 C, ten times the default, with a 5 ns step
+   limit took 1.9 times fewer points. Trapezoidal steps with the same
+   tolerance saved another third (309, 309 and 318 CPU-seconds at typ, slow
+   and fast), but read 132.2, 128.0 and 109.9 dB, and against a
+   trapezoidal run at a tenth of the tolerance (139.75 dB at typ) their
+   error held about 0.08 µV in every bin, four times that of gear steps.
+   They were dropped. The 5 ns limit did not bring back the stop of entry 5
+   at any corner. The figures are listed in this table.
+
+   | Deck | typ | slow | fast |
+   |---|---|---|---|
+   | gear, default chgtol, 2 ns, SFDR dB | 139.07 | 131.8 | 110.8 |
+   | gear, chgtol 1e-13, 5 ns, SFDR dB | 142.03 | 128.59 | 111.40 |
+   | tracknhold_fine, SFDR dB | 135.10 | 129.76 | 110.51 |
+   | gear, default chgtol, 2 ns, CPU-seconds | 690 | | |
+   | gear, chgtol 1e-13, 5 ns, CPU-seconds | 453 | 443 | 443 |
+   | tracknhold_fine, CPU-seconds | 1486 | 1677 | 1520 |
+
+   The slow and fast figures of the first row are from the CI run of
+   commit 5744956, the others from `signoff sim`. tracknhold_fine runs gear
+   steps at reltol 1e-5, chgtol 1e-14 and a 1 ns limit. At fast, the worst
+   corner, the largest spur of both runs is the third harmonic, and the
+   sign-off deck reads 0.89 dB above the fine run. At typ and slow the
+   third harmonic agrees within 0.1 dB and 0.3 dB (−145.75 against
+   −145.82 dBc, −129.52 against −129.76 dBc). The second harmonic there is
+   only 0.05 µV to 0.2 µV and moves by 3 dB to 7 dB with the step control
+   alone, so the SFDR moves by 6.9 dB at typ and 1.2 dB at slow. The deck
+   with the default tolerance is 4.0 dB from the same fine run at typ.
+
 ## 3 Clock generator and quantizer
 
 1. **Quantizer hysteresis.** The NAND latch loaded the StrongARM outputs
@@ -257,6 +290,43 @@ a deck as signoff wrote it, with one option or part changed.
     shifts levels through capacitors. A scratch copy with the reference
     moved by −28 mV gave +2.5 mV. The mend belongs in the OTA (a reference
     from a replica of one output-stage unit).
+
+14. **powerdown ran with a 0.5 ns step limit**, because ngspice takes the
+    print step as the limit when the deck gives none, and it took 94.5
+    CPU-seconds at typical. With a 20 ns limit it took 73.6, 49.7 and 59.7
+    CPU-seconds at typ, slow and fast (`signoff sim`), and idd_ua read
+    0.01975, 0.01943 and 0.2020 µA against 0.01984 µA at typ before and
+    0.020 and 0.202 µA in the CI run of commit 5744956. Scratch runs at
+    typical with 2 ns and 5 ns limits read 0.01975 and 0.01984 µA, so the
+    differences are numerical noise on a current a hundred times below its
+    limit.
+15. **power ran 72 clocks for a 32-clock average** and took 413
+    CPU-seconds at typical. A scratch copy of the wakeup run at typical
+    wrote the supply current and voltage for 70 clocks after enable. Every
+    8-clock window from 4 clocks after the release of rst to the end of
+    that run gave a power within 0.03% of the 30-clock mean after ready
+    (1.3572 mW), while windows opening 1 to 3 clocks after the release
+    were 0.03% to 0.09% low. The bench now averages 8 clocks, one period of
+    the 5/8 pattern, from 4 clocks after the release of rst, and reads
+    1.3568 mW in 189 CPU-seconds (`signoff sim`, 1.357 mW in the CI run).
+    With the window opening 6 clocks after the release it read 1.3570 mW
+    in 180 CPU-seconds, so the share of 3 CPU-minutes is met only within
+    the spread of CPU time on a shared machine.
+16. **wakeup stays above its share of 3 CPU-minutes.** The run now ends
+    67 clocks after enable, 1.3 clocks after the 32nd dclk rise after
+    ready, in place of 70. It took 411, 403 and 407 CPU-seconds at typ,
+    slow and fast (`signoff sim`) against 412 at typ before (scratch run),
+    a saving smaller than the spread of CPU time on a shared machine. Every
+    figure is unchanged at every corner except ready_bias, whose late
+    window moved 3 clocks earlier (0.0042%, 0.032% and 0.0072% at typ, slow
+    and fast). In a 22-clock scratch copy at typical (8955 accepted and
+    3521 rejected points, nearly all on clock edges), a 5 ns step limit
+    saved 3% of the points, and chgtol = 1e-13 stopped the run at 1.70 µs
+    on a step too small that named node vdd.
+17. **ready_out1_cm was not judged at typical.** The figure is 0.083 mV,
+    and `signoff sim` reported it as not measured, taking it for a value
+    printed without its unit's prefix. The wakeup bench now lists it in
+    as_printed, since the deck prints millivolts.
 
 ## 5 Layout
 
