@@ -309,3 +309,54 @@ netlists, unless another run is named.
    * - 14
      - ``tracknhold`` runs with a 2 ns step limit.
      - It ends at every corner.
+
+
+6 Repairs after the review, third pass
+======================================
+
+The cases left open in section 5 were taken up again. Figures are from
+``signoff sim`` runs with the drawn leaves simulated from their merged
+extracted netlists, and from ``make crossings`` where a crossing is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - Fix
+     - Cover
+   * - 3
+     - Two replica references for the OTA1 CMFB were built and drawn. The
+       one fed by one finger of each driver met ``reset_out1_cm`` (9.1 mV
+       at slow), but pulled ``ota2_pm_cm`` to 44.6 degrees at slow, so the
+       reference is ibias again (design notes, OTA and bias, entries 18 and
+       22).
+     - ``reset_out1_cm`` stays in signoff/pending after three attempts.
+   * - 5
+     - The DC decks reset for 4 clocks instead of 16. The OTA loop benches
+       simulate both copies in one transient. Step limits of 2 ns in the
+       benches that rest between edges. The track-and-hold at ten times the
+       charge tolerance, and shorter power and power-down windows. The
+       stops under looser step control in the whole modulator were traced
+       to one long step through a delay-line receiver (design notes, whole
+       modulator, entry 14).
+     - The CPU budget is still not met and stays listed; CI prints the
+       figure.
+   * - 6
+     - meas/cm_step.py takes the common-mode margin from the poles of the
+       sampled step response, and the overshoot against the whole step,
+       with tests in tests/test_cm_step.py.
+     - ``ota1_pm_cm`` and ``ota2_pm_cm`` at every corner; no mode
+       alternates. The overshoot rows miss at every corner and
+       ``ota1_cm_decay`` at slow; ``ota1_pm_cm`` misses at tt with bcs
+       passives (doc/crossings.md). All listed.
+   * - 10
+     - The boost circuit of the boosted CMFB switches was measured on a
+       scratch bench: more than vdd at every corner, also after three
+       changes (design notes, OTA and bias, entry 21).
+     - ``ota_cmfb_switches`` stays listed.
+   * - Crossings
+     - ``make crossings`` was run again with the pole-based common-mode
+       figures; ``int1_settling`` went back to gear steps at 1e-4, because
+       trapezoidal steps at 2e-4 stopped at two crossings.
+     - doc/crossings.md.
