@@ -66,8 +66,8 @@ make layout merges the fingers of Magic's extraction of each back into one
 device a schematic device. Every bench simulates these three leaves from
 their extracted layout with wiring capacitance; the other leaves
 (vocmswitch, int2_network, quantizer, clockgen, bias) are schematics. The
-figures below are from the `.ci/run` of commit 5744956 on a clean clone
-(extracted leaves, 2835 s and 297.7 CPU-minutes on 8 cores), read from its
+figures below are from the `.ci/run` of commit 6b4a928 on a clean clone
+(extracted leaves, 2177 s and 265.3 CPU-minutes on 8 cores), read from its
 run folders, unless another run is named. The schematic column gives the
 same figure with every leaf a schematic, from the CI run of commit 13019da
 or the `signoff sim` run named beside it. Corners are typ (tt, 1.2 V,
@@ -81,13 +81,13 @@ reason. The figures of the specification's rows are listed in this table.
 | density_precise, ones of 96 | 56 to 64 | 60 | | | stopped (13019da) | met |
 | ota1_pm_integration, deg | at least 55 | 71.3 | 74.1 | 66.5 | 66.8 at fast (`signoff sim`) | met on the extracted OTA |
 | ota1_pm_hold, deg | at least 45 | 63.9 | 66.8 | 58.9 | 59.4 at fast (`signoff sim`) | met |
-| ota1_pm_cm, deg | at least 45 | 76.7 | 68.4 | 77.6 | | met, from the clocked step (see ota_pm_cm_method in signoff/pending) |
+| ota1_pm_cm, deg | at least 45 | 57.2 | 55.1 | 49.8 | | met at the corners, from the poles of the clocked step; 41.4 at tt with bcs passives (doc/crossings.md, listed) |
 | ota2_pm, deg | at least 45 | 78.8 | 79.0 | 77.6 | 78.4 at fast (`signoff sim`) | met |
-| ota2_pm_cm, deg | at least 45 | 75.4 | 76.1 | 75.4 | | met, from the clocked step |
-| bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.056 | 0.080 (13019da) | met |
-| th_sfdr, dB | at least 84 | 139.1 | 131.8 | 110.8 | 116.5 (13019da) | met |
+| ota2_pm_cm, deg | at least 45 | 52.7 | 53.1 | 52.4 | | met, from the poles of the clocked step |
+| bias_startup, µs | at most 1 | 0.068 | 0.080 | 0.055 | 0.080 (13019da) | met |
+| th_sfdr, dB | at least 84 | 142.0 | 128.6 | 111.4 | 116.5 (13019da) | met |
 | wakeup, µs | at most 3 | 2.50 | 2.50 | 2.50 | 2.50 (13019da) | met |
-| pd_current, µA | at most 2 | 0.020 | 0.020 | 0.202 | 0.205 (13019da) | met |
+| pd_current, µA | at most 2 | 0.020 | 0.019 | 0.202 | 0.205 (13019da) | met |
 | power_fast, mW | at most 3.4 | 1.357 | | | | met |
 | int1_settling (stretch), ns | at most 30 | 22.0 | 32.2 | 16.0 | | missed at slow |
 
@@ -98,19 +98,19 @@ same run.
 |---|---|---|---|---|---|
 | int1_settling_phase, ns | at most 36 | 22.0 | 32.2 | 16.0 | met |
 | int1_end_error, % | at most 0.1 | 0.039 | 0.033 | 0.050 | met |
-| plate_min, mV | at least −100 | −33.6 | −23.3 | −45.5 | met |
-| vref_droop, µV, precise mode | at most 200 | 143.6 | | | met |
+| plate_min, mV | at least −100 | −33.6 | −23.1 | −45.6 | met |
+| vref_droop, µV, precise mode | at most 200 | 143.2 | | | met |
 | ota1_noise, µV (estimate from .noise) | at most 12.6 | 9.13 | 8.26 | 9.66 | met |
 | wakeup_ones, of 32 after ready | 19 to 21 | 20 | 20 | 20 | met |
 | ready_vocm, ready_vcmi, mV | at most 10 | 4.9, 2.4 | 2.5, 0.7 | 7.0, 3.5 | met |
-| ready_out1_cm, ready_out2_cm, mV | at most 20 | 0.1, 5.7 | 4.6, 2.4 | 2.4, 12.1 | met |
-| ready_bias, % | at most 2 | 0.010 | 0.037 | 0.0002 | met |
+| ready_out1_cm, ready_out2_cm, mV | at most 20 | 0.08, 5.7 | 4.6, 2.4 | 2.4, 12.1 | met |
+| ready_bias, % | at most 2 | 0.004 | 0.032 | 0.007 | met |
 | reset_tail1_margin, reset_tail2_margin, mV | at least 50 | 244, 328 | 172, 231 | 319, 430 | met |
-| reset_out1_cm, mV | at most 20 | 12.4 | 30.7 | 4.8 | missed at slow, listed |
+| reset_out1_cm, mV | at most 20 | 12.3 | 30.7 | 4.8 | missed at slow, listed after three attempts |
 | reset_out2_cm, mV | at most 20 | 7.7 | 7.7 | 8.3 | met |
-| ota1_op_out, ota2_op_out, mV | at most 20 | 11.3, 6.8 | 11.2, 9.7 | 15.5, 8.9 | met |
-| ota1_cm_overshoot, ota2_cm_overshoot, % | at most 10 | 0.47, 9.4 | 17.5, 70.3 | 0.54, 0.42 | missed at slow, listed |
-| ota1_cm_decay, ota2_cm_decay, per cycle | at most 0.75 | 0.60, 0.51 | 0.59, 0.59 | 0.68, 0.56 | met |
+| ota1_op_out, ota2_op_out, mV | at most 20 | 11.3, 6.8 | 11.2, 9.7 | 15.6, 8.9 | met |
+| ota1_cm_overshoot, ota2_cm_overshoot, % (peak past the final value against the whole step) | at most 10 | 38.6, 30.5 | 28.3, 23.9 | 45.9, 38.0 | missed at every corner, listed |
+| ota1_cm_decay, ota2_cm_decay, per cycle (slowest pole) | at most 0.75 | 0.72, 0.63 | 0.77, 0.66 | 0.73, 0.59 | ota1 missed at slow, listed |
 | ota_headroom at 1.08 V, mV | at least 50 | 16.6 | 72.5 | −37.2 | missed at typ and fast, listed |
 | ota1_offset, ota2_offset, mV, 20 samples | 3σ within ±16 and ±20 | −2.7 to 2.2, −1.3 to 1.4 | | | met |
 | switch_rc, ns | at most 5 | 1.91 | 3.78 | 1.79 | met |
@@ -118,7 +118,7 @@ same run.
 | quantizer_decision, ns | at most 5 | 1.09 | 2.10 | 0.80 | met |
 | quantizer_near_trip, ns | at most 10 | 1.36 | 3.12 | 0.96 | met, no undecided dout at any corner or in 20 samples |
 | quantizer_offset, mV, 20 samples | 3σ within ±20 | −13.1 to 14.4 | | | met |
-| clock_gap12, clock_gap21, ns | at least 1 | 1.75, 1.72 | 2.66, 2.60 | 1.31, 1.29 | met, worse of both modes |
+| clock_gap12, clock_gap21, ns | at least 1 | 1.75, 1.72 | 2.65, 2.59 | 1.31, 1.28 | met, worse of both modes |
 | dout_setup, ns | at least 0 | 38.4 | 37.7 | 38.6 | met |
 
 The crossings of the ranges are recorded in doc/crossings.md.
