@@ -275,6 +275,18 @@ a deck as signoff wrote it, with one option or part changed.
    alone, so the SFDR moves by 6.9 dB at typ and 1.2 dB at slow. The deck
    with the default tolerance is 4.0 dB from the same fine run at typ.
 
+7. **The bootstrapped switch puts more than vdd across two of its
+   devices.** Scratch copies of the tracknhold run folders of the CI run of
+   commit 6b4a928 (extracted bootswitch, 24 samples after a lead of 4, all
+   nodes written) read the largest voltage between drain, gate and source
+   of each device after 300 ns. Xtogate (drain to source) and Xcharge (gate
+   to source) reach 1.463, 1.236 and 1.359 V at fast, slow and typ, 143 to
+   159 mV above vdd, and Xpgon1 (gate to source) 1.398, 1.218 and 1.313 V.
+   The boost capacitor's top plate rises above vdd by the input level
+   while the gate driver still holds its far terminal low. The same measure
+   is what kept the boosted CMFB switches out (OTA and bias, entry 21), so
+   the switch is listed in signoff/pending until it is mended.
+
 ## 3 Clock generator and quantizer
 
 1. **Quantizer hysteresis.** The NAND latch loaded the StrongARM outputs
