@@ -282,10 +282,17 @@ a deck as signoff wrote it, with one option or part changed.
    of each device after 300 ns. Xtogate (drain to source) and Xcharge (gate
    to source) reach 1.463, 1.236 and 1.359 V at fast, slow and typ, 143 to
    159 mV above vdd, and Xpgon1 (gate to source) 1.398, 1.218 and 1.313 V.
-   The boost capacitor's top plate rises above vdd by the input level
-   while the gate driver still holds its far terminal low. The same measure
-   is what kept the boosted CMFB switches out (OTA and bias, entry 21), so
-   the switch is listed in signoff/pending until it is mended.
+   The largest figures come at turn-on, before Xtogate conducts. As phi
+   rises, Xpgon1 joins pgate, still at the supply, to the bottom plate
+   while Xbotoff is already letting go of it, so pgate's charge lifts the
+   bottom plate by about 0.11 V and the top plate with it (1.417 V at
+   fast), while the gate node sits at −0.05 V from the phib edge. At the
+   next turn-on the bottom plate is kicked to −0.09 V, which puts 1.398 V
+   from phi across Xpgon1. Holding the bottom plate at vss until pgate has
+   fallen (a locally delayed release of Xbotoff) is the likely mend. The
+   same measure is what kept the boosted CMFB switches out (OTA and bias,
+   entry 21), so the switch is listed in signoff/pending until it is
+   mended.
 
 ## 3 Clock generator and quantizer
 
