@@ -57,27 +57,12 @@ class MeasureError(Exception):
 # ============================================================================
 
 def read_response(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no response file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-    for name in COLUMNS:
-        if name not in header:
-            raise MeasureError(f"{path}: column {name} missing")
-    if len(rows) < MIN_CYCLES:
-        raise MeasureError(f"{path}: {len(rows)} cycles, at least {MIN_CYCLES} needed")
-    data = np.array(rows)
+    try:
+        header, data = run_folder.read_columns(path, COLUMNS, "response")
+    except run_folder.BadRecord as error:
+        raise MeasureError(str(error)) from None
+    if len(data) < MIN_CYCLES:
+        raise MeasureError(f"{path}: {len(data)} cycles, at least {MIN_CYCLES} needed")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite value")
     return {name: data[:, header.index(name)] for name in COLUMNS}

@@ -28,27 +28,12 @@ class MeasureError(Exception):
 # ============================================================================
 
 def read_waves(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
-    for name in REQUIRED:
-        if name not in header:
-            raise MeasureError(f"{path}: column {name} missing")
-    if len(rows) < 2:
+    try:
+        header, data = run_folder.read_columns(path, REQUIRED, "waveform")
+    except run_folder.BadRecord as error:
+        raise MeasureError(str(error)) from None
+    if len(data) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
-    data = np.array(rows)
     if not np.all(np.diff(data[:, 0]) >= 0):
         raise MeasureError(f"{path}: time is not monotonic")
     return {name: data[:, index] for index, name in enumerate(header)}
