@@ -30,9 +30,8 @@
 * moving any current that is measured here by more than a picoampere.
 .option rshunt=1e13
 
-* With the 2 ns step limit below, twice the usual reltol halves the run and
-* moved no gap or lead by more than 15 ps at any corner. early_lead2 at the
-* fast corner, 24 ps above its limit, moved by 0.6 ps.
+* twice the usual reltol with the 2 ns step limit below (design notes, bench
+* run time)
 .option reltol=2e-4
 
 * ============================================================================

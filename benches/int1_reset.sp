@@ -58,8 +58,7 @@ Xquant vdd 0 x2p x2n phi1 rst pd dout doutb quantizer
 Cdout  dout 0 10f
 Cdclk  dclk 0 10f
 
-* Trapezoidal steps at twice the usual reltol take about half the points of
-* gear steps here and moved no figure by more than 0.07 mV at any corner.
+* trapezoidal steps at twice the usual reltol (design notes, bench run time)
 .option method=trap reltol=2e-4
 .tran 0.5n {trst} 0 2n
 

@@ -29,8 +29,7 @@ Vsupply vdd 0 {vdd}
 * The transient runs a copy without and a copy with the common-mode step in
 * one matrix. Both copies then take every time step together, so the
 * solver's truncation error is common to both and drops out of their
-* difference. In two separate runs at reltol 1e-4 it left 5 uV to 15 uV
-* against a response of 0.4 mV to 0.5 mV.
+* difference, which two separate runs would not give.
 
 .subckt ota1_bench vdd step=0
 
@@ -216,8 +215,7 @@ set pi_deg = 57.29577951
 * the cycle. The response is the output common mode of the stepped copy less
 * that of the reference, sampled at the end of both phases from the cycle
 * before the step to 12 cycles after it, so the 2-cycle DAC pattern and the
-* drift after the path opens drop out. Trapezoidal steps at twice the usual
-* reltol gave the same figures as gear steps at 1e-4 in a third less time.
+* drift after the path opens drop out.
 
 alterparam hold = 1
 alterparam kboost = 0.86

@@ -148,9 +148,8 @@ Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 * step_max bounds only the flat parts of each phase.
 .tran {tsample} {tlast + 1n} {tfirst} {step_max}
 
-* A charge tolerance of 0.1 fC, ten times the default, nearly halves the
-* time points, most of which fall on the phase edges. Trapezoidal steps
-* would save another third, but they leave a spur floor near -132 dBc.
+* A charge tolerance of 0.1 fC, ten times the default, with gear steps.
+* Trapezoidal steps leave a numerical spur floor near -132 dBc.
 .option chgtol=1e-13
 
 .control
