@@ -647,3 +647,42 @@ entry 16). The group still takes about 30 CPU-minutes against the 20 of
 the plan. int1_settling, int1_reset and clock_timing hold 1040 s of it, and
 nearly all of their steps are clock-generator edges in the 12 to 34 clocks
 that their figures need.
+
+9. **Where the whole-modulator run spends its time.** A 30-clock scratch
+   copy of modulator_dc_fast at typical (4 clocks of reset, 26 after),
+   run alone, took 218 CPU-seconds: 12837 accepted and 5227 rejected time
+   points, 70579 Newton iterations (5.5 a point) on 1911 equations, and
+   184 s of it in loading the devices (`rusage all`). The deck holds
+   about 476 MOSFETs, 227 of them in the clock generator, and an
+   iteration, which evaluates every one of them, takes about 3.1 ms. Of the 430 accepted
+   points a clock, 380 fall in the two windows of about 6 ns after the
+   bench-clock edges, at a median step of 19.5 ps. Only 71 steps follow
+   a cut to an eighth, so nearly every rejection is a truncation-error
+   rejection, not a Newton failure. The same copy took 3.3 ms an
+   iteration with two other runs beside it and 4.3 to 4.7 ms with six,
+   so the CI figure on 8 busy cores is up to 40% above a quiet machine.
+10. **Looser steps still stop on the read-back receivers.** These scratch
+    copies ran with a 2 ns step limit.
+
+    | Deck | Change | Result |
+    |---|---|---|
+    | modulator_dc_fast, 30 clocks | reltol 1e-3, trapezoidal | stops at 0.34 µs |
+    | | reltol 1e-3, gear | stops at 1.04 µs |
+    | | reltol 1e-3, xmu = 0.45 | stops at 0.41 µs |
+    | | reltol 3e-4, trapezoidal | runs, 48359 iterations (−31%) |
+    | | reltol 3e-4, gear | runs, 65955 iterations |
+    | | reltol 1e-3, linear R and C in the clock generator's delays | stops at 1.31 µs (trapezoidal), 0.41 µs (gear) |
+    | | reltol 1e-3, every cap_cmim without its 55 mΩ series resistor | stops at 2.21 µs (trapezoidal), 0.57 µs (gear) |
+    | | reltol 1e-3, rshunt = 1e9 | stops at 0.34 µs (trapezoidal), 0.26 µs (gear) |
+    | clock_timing alone | reltol 1e-3, trapezoidal or gear | stops at 0.53 µs, 0.88 µs |
+    | | the same with KLU, itl4 = 100, no rshunt, rshunt 1e10 to 1e12, gmin 1e-10, abstol 1e-9 or vntol 1e-4 | stops between 0.53 µs and 0.92 µs |
+    | | rshunt = 1e9, or linear R and C in the delays (neither alone) | runs |
+
+    Every stop follows one long step of 200 to 300 ps along the RC ramp
+    of the f1r or f2r read-back, within which its receiver begins to
+    switch, and Newton then fails at every shorter step from that point.
+    Changes that let the clock generator alone through move the stop in
+    the whole modulator elsewhere, so none is a mend. The decks keep
+    reltol 1e-4. reltol 3e-4 ran, but trapezoidal steps at 2e-4 had
+    stopped int1_settling at two crossings (entry 8), and
+    a stop in one of the fifteen whole-modulator runs would fail CI.
