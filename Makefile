@@ -106,7 +106,17 @@ crossings: rtl layout
 # Parts not built yet
 # ============================================================================
 
-sndr datasheet:
+# model records too long for CI, from one model bench run at CORNER
+SNDR_DIR = build/sndr/$(CORNER)
+
+sndr: rtl layout
+	@case "$(MODE)" in fast|precise) ;; *) echo "MODE must be fast or precise"; exit 2;; esac
+	@case "$(CORNER)" in typ|slow|fast) ;; *) echo "CORNER must be typ, slow or fast"; exit 2;; esac
+	signoff sim signoff/isoclocksigma.toml model --corner $(CORNER) -j 1 --samples 0 --out $(SNDR_DIR)
+	$(PYTHON) meas/sndr_sweep.py --parameters $(SNDR_DIR)/spec/model/$(CORNER)/parameters.txt \
+	    --mode $(MODE) --corner $(CORNER) --work $(SNDR_DIR)/$(MODE) --doc doc
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
