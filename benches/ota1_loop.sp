@@ -334,6 +334,9 @@ foreach phase 0 1
   meas ac ota1_phase_dm_$phase find loop_ph when loop_db=0 cross=last
   let value = 180 + ota1_phase_dm_$phase
   set pm_dm_$phase = "$&value"
+  if $phase = 0
+    wrdata loop_gain.txt loop_db loop_ph
+  end
   let gain_db = {$vplot}.gain_db
   meas ac ota1_gain_db_$phase find gain_db at=1k
   meas ac ota1_gain_1mhz_db_$phase find gain_db at=1meg

@@ -18,7 +18,49 @@
 .csparam tstart_s = {tstart}
 .csparam tstop_s  = {tstop}
 
-.include benches/modulator_pins.inc
+* ============================================================================
+* Board, pins and the modulator, each block on its own 0 V supply probe
+* ============================================================================
+
+Vsupply     vdd_board 0 {vdd}
+Rsupply     vdd_board vdd 0.2
+Csupply     vdd vdd_esr 100n
+Rsupply_esr vdd_esr 0 10m
+
+Vrefp_src vrefp_src 0 0.8
+Rrefp     vrefp_src vrefp 20
+Crefp     vrefp vrefp_esr 10n
+Rrefp_esr vrefp_esr 0 10m
+Vrefn_src vrefn_src 0 0
+Rrefn     vrefn_src vrefn 20
+Crefn     vrefn vrefn_esr 10n
+Rrefn_esr vrefn_esr 0 10m
+
+Rinp vinp_src vinp 100
+Rinn vinn_src vinn 100
+Vclk_src clk_src 0 pulse(0 {vdd} {tclk / 4} 100p 100p {tclk / 2 - 100p} {tclk})
+Rclk     clk_src clk 50
+Rmode mode_drive mode 200
+Rpd   pd_drive pd 200
+Rrst  rst_drive rst 200
+Cdout dout 0 10f
+Cdclk dclk 0 10f
+
+* the instances of isoclocksigma, with its nets named xdut.*
+Vdd_bias  vdd vdd_bias  0
+Vdd_clock vdd vdd_clock 0
+Vdd_int1  vdd vdd_int1  0
+Vdd_int2  vdd vdd_int2  0
+Vdd_quant vdd vdd_quant 0
+
+Xbias  vdd_bias 0 pd ibias1 ibias2 vcmi vocm bias
+Xclock vdd_clock 0 clk mode pd rst dout phi1 phi1b phi1e phi2 phi2b phi2e
++ selp selpb seln selnb dclk rstb clockgen
+Xint1  vdd_int1 0 vinp vinn x1p x1n vrefp vrefn vcmi vocm ibias1
++ phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator1
+Xint2  vdd_int2 0 x1p x1n x2p x2n vrefp vrefn vcmi vocm ibias2
++ phi1 phi1b phi2 phi2b phi1e phi2e selp selpb seln selnb rst rstb pd integrator2
+Xquant vdd_quant 0 x2p x2n phi1 rst pd dout doutb quantizer
 
 * differential DC input
 Vinp_src vinp_src 0 {vin_cm + vin_diff / 2}
@@ -42,7 +84,8 @@ Vmode_request mode_request_src 0 {vdd}
 .tran 1n {tstop} 0 2n uic
 
 .control
-save i(Vsupply) v(vdd)
+save i(Vsupply) v(vdd) i(Vdd_bias) i(Vdd_clock) i(Vdd_int1) i(Vdd_int2) i(Vdd_quant)
+save i(Vrefp_src) i(Vrefn_src)
 run
 meas tran i_supply avg i(Vsupply) from=$&tstart_s to=$&tstop_s
 meas tran v_supply avg v(vdd) from=$&tstart_s to=$&tstop_s
@@ -50,6 +93,26 @@ let mw = -i_supply * v_supply * 1e3
 let ma = -i_supply * 1e3
 echo "fast_mw = $&mw"
 echo "fast_ma = $&ma"
+
+* the share of each block, and the power that the references deliver
+meas tran i_bias avg i(Vdd_bias) from=$&tstart_s to=$&tstop_s
+let bias_mw = i_bias * v_supply * 1e3
+echo "bias_mw = $&bias_mw"
+meas tran i_clock avg i(Vdd_clock) from=$&tstart_s to=$&tstop_s
+let clock_mw = i_clock * v_supply * 1e3
+echo "clock_mw = $&clock_mw"
+meas tran i_int1 avg i(Vdd_int1) from=$&tstart_s to=$&tstop_s
+let int1_mw = i_int1 * v_supply * 1e3
+echo "int1_mw = $&int1_mw"
+meas tran i_int2 avg i(Vdd_int2) from=$&tstart_s to=$&tstop_s
+let int2_mw = i_int2 * v_supply * 1e3
+echo "int2_mw = $&int2_mw"
+meas tran i_quant avg i(Vdd_quant) from=$&tstart_s to=$&tstop_s
+let quant_mw = i_quant * v_supply * 1e3
+echo "quant_mw = $&quant_mw"
+meas tran i_refp avg i(Vrefp_src) from=$&tstart_s to=$&tstop_s
+let value = -i_refp * 0.8 * 1e3
+echo "refp_mw = $&value"
 .endc
 
 .end
