@@ -116,8 +116,17 @@ sndr: rtl layout
 	$(PYTHON) meas/sndr_sweep.py --parameters $(SNDR_DIR)/spec/model/$(CORNER)/parameters.txt \
 	    --mode $(MODE) --corner $(CORNER) --work $(SNDR_DIR)/$(MODE) --doc doc
 
+# The datasheet takes its figures from the last `make signoff` (or CI) run in
+# this tree; DATASHEET_RUN names that run in the text, SINE_NOTE compares the
+# model with the transistor sine run.
+DATASHEET_SPEC ?= build/signoff/isoclocksigma/spec
+DATASHEET_RUN  ?= the signoff run of commit $(shell git rev-parse --short HEAD)
+SINE_NOTE      ?= No transistor sine run is named.
+
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	$(PYTHON) meas/datasheet.py --spec $(DATASHEET_SPEC) \
+	    --integrator1 build/signoff/integrator1/report.json \
+	    --run "$(DATASHEET_RUN)" --sine "$(SINE_NOTE)"
 
 clean:
 	rm -rf build spec
