@@ -75,10 +75,14 @@ module isoclocksigma_seq #(
                     // only ever sees it change inside reset
                     if (count == 6'd0)
                         mode <= mode_sync[1];
+                    // a request that came after the first clock holds rst
+                    // for another round instead of releasing the old mode
                     if (count == 6'(RESET_CLOCKS - 1)) begin
-                        state <= DISCARD;
                         count <= '0;
-                        rst   <= 1'b0;
+                        if (mode_sync[1] == mode) begin
+                            state <= DISCARD;
+                            rst   <= 1'b0;
+                        end
                     end else begin
                         count <= count + 6'd1;
                     end
