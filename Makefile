@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_VVP := build/rtl/isoclocksigma_seq.vvp
 
-.PHONY: all rtl sim tracknhold-fine signoff test check layout crossings sndr datasheet clean
+.PHONY: all rtl sequencer sequencer-flow sim tracknhold-fine signoff test check layout crossings sndr datasheet clean
 
 all: rtl
 
@@ -22,6 +22,15 @@ rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/isoclocksigma_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# Icarus benches of the sequencer
+sequencer:
+	signoff sim signoff/isoclocksigma.toml sequencer_bench --corner typ
+	signoff sim signoff/isoclocksigma.toml sequencer_reset --corner typ
+
+# stock OpenROAD flow, run folders in build/flow
+sequencer-flow:
+	flow/sequencer.sh
 
 # ============================================================================
 # Simulation and sign-off

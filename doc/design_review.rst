@@ -72,8 +72,9 @@ a ``signoff sim`` run is named.
      - 16 outputs are discarded in either mode (16 clocks fast, 32 precise),
        and the wakeup bench counts the 96 outputs after ready.
      - ``wakeup`` (row ``wakeup_ones``, 56 to 64): 60 ones after ready at
-       every corner, with ready 2.50 µs after the release of pd. The
-       sequencer bench that checks both discard counts is not built yet.
+       every corner, with ready 2.50 µs after the release of pd.
+       ``sequencer_bench`` counts 16 outputs of the model between the fall
+       of rst and ready in each mode (16 clocks fast, 32 precise).
    * - R6
      - moderate
      - A minimum-length comparator pair at vocm decides in 10 ns to 30 ns at

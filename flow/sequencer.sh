@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set -euo pipefail
+: "${FLOW_HOME:?must name the OpenROAD flow scripts (their flow folder)}"
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow

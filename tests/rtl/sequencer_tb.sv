@@ -7,7 +7,7 @@
 module sequencer_tb;
 
     localparam real PERIOD       = 78.125;
-    localparam int  WAKE_CLOCKS  = 3;
+    localparam int  WAKE_CLOCKS  = 3;      // two synchroniser stages and the clock out of OFF
     localparam int  RESET_CLOCKS = 16;
     localparam int  OUTPUTS      = 16;
     localparam int  RANDOM_STEPS = 300;
@@ -305,6 +305,7 @@ module sequencer_tb;
 
     int         seed = 7;
     int         step, choice;
+    int         rises_before[2];
     int         drops[4]    = '{0, 0, 0, 0};
     int         requests[4] = '{0, 0, 0, 0};
     bit         seen;
@@ -342,7 +343,7 @@ module sequencer_tb;
         clocks(5);
         change_mode(1'b1, "DISCARD");
 
-        // a request that reverses inside reset restarts once more from DISCARD
+        // a request that reverses inside reset holds rst for another round
         mode_request = 1'b0;
         reach("RESET");
         clocks(6);
@@ -365,6 +366,8 @@ module sequencer_tb;
         drop_enable("OFF");
 
         // random phase with a fixed seed
+        rises_before[0] = ready_rises[0];
+        rises_before[1] = ready_rises[1];
         for (step = 0; step < RANDOM_STEPS; step++) begin
             clocks(1 + {$random(seed)} % 70);
             choice = {$random(seed)} % 10;
@@ -382,9 +385,9 @@ module sequencer_tb;
         $display("random phase: enable drops in OFF, RESET, DISCARD, RUN: %0d %0d %0d %0d",
                  drops[OFF], drops[RESET], drops[DISCARD], drops[RUN]);
         $display("random phase: ready rose %0d times in precise mode and %0d in fast mode",
-                 ready_rises[0], ready_rises[1]);
+                 ready_rises[0] - rises_before[0], ready_rises[1] - rises_before[1]);
         if (requests[RUN] == 0 || requests[DISCARD] == 0 || drops[RUN] == 0 || drops[DISCARD] == 0 ||
-            drops[RESET] == 0 || ready_rises[0] < 3 || ready_rises[1] < 3)
+            drops[RESET] == 0 || ready_rises[0] - rises_before[0] < 3 || ready_rises[1] - rises_before[1] < 3)
             fail("random phase missed a mode request or drop in some state");
 
         // last wake-up, precise

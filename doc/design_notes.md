@@ -686,3 +686,22 @@ that their figures need.
     reltol 1e-4. reltol 3e-4 ran, but trapezoidal steps at 2e-4 had
     stopped int1_settling at two crossings (entry 8), and
     a stop in one of the fifteen whole-modulator runs would fail CI.
+
+## 7 Sequencer
+
+The entries below come from tests/rtl/sequencer_tb.sv and the flow in
+flow/, run with `signoff sim` at typ.
+
+1. **rst fell for one clock with a mode request pending.** The sequencer
+   took mode at the first clock of reset and looked at the request again
+   only in DISCARD, so a request that came later in reset released the
+   integrators for one clock in the old mode before the restart raised rst
+   again. The bench's monitor, which requires rst high whenever the
+   synchronised request has differed from mode for three clocks, failed 11
+   times in its random phase. At the last clock of reset the sequencer now
+   starts another 16 clocks of reset instead of releasing rst, and takes
+   the new mode at the first of them.
+2. **Icarus 13.0 reports a concatenation of known bits as unknown.**
+   `$isunknown({pd, rst, mode, ready})` returned 1 with every bit 0 or 1,
+   so the bench failed every clock. The bench tests `^{...} === 1'bx`
+   instead, and the reset test checks each output on its own.
