@@ -123,6 +123,27 @@ same run.
 
 The crossings of the ranges are recorded in doc/crossings.md.
 
+The sequencer's rows have no analog corner. Its self-checking bench
+(tests/rtl/sequencer_tb.sv) runs the sequencer with a model of the
+modulator, which gives dclk and dout, through wake-up in both modes, mode
+requests in RUN, DISCARD and RESET, a drop of enable in every state and 300
+random steps with a fixed seed. Its monitors check every clock of the run,
+including that mode moves only after rst has been high for a clock and
+holds until rst falls. The reset test (tests/rtl/sequencer_reset_tb.sv)
+holds rst_n low with every input unknown, with the clock stopped and
+running, and in RUN. The stock OpenROAD flow (`make sequencer-flow`) times
+the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty of the standard
+cells in one run, with a 5% derate and the 78.125 ns clock. The figures
+are listed in this table, from `signoff sim` runs of commit 7bc7a66.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| sequencer_bench, failed checks | 0 | 0 | met, with a stand-in for the model |
+| sequencer_reset, unknown outputs | 0 | 0 | met |
+| sequencer_route, violations after detailed routing | 0 | 0 | met |
+| sequencer_setup, ns | at least 0 | 61.51 (slow) | met |
+| sequencer_hold, ns | at least 0 | 0.124 (fast) | met, repaired to the flow's 0.1 ns hold margin |
+
 The whole-modulator transient with a −3 dBFS differential sine at 87.5 kHz
 (`make sim MODE=fast CORNER=typ INPUT=sine` on commit eba6856, a schematic
 transient with silent devices, with bootswitch and int1_network from
@@ -137,7 +158,8 @@ record of this length.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its
 d_cosim code model and Icarus Verilog's `ivlng.so`, Icarus Verilog, Python 3
-with NumPy and pytest, and `signoff`, the installed sign-off command that
+with NumPy and pytest, OpenROAD-flow-scripts with OpenROAD and Yosys (its
+flow folder in `$FLOW_HOME`), and `signoff`, the installed sign-off command that
 judges every figure against the specification. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending, which is the one list of what is
@@ -161,6 +183,8 @@ The make targets are listed in this table.
 | `make test` | tests of the measurement scripts |
 | `make check` | `make test` and `make signoff` |
 | `make rtl` | builds the sequencer for d_cosim |
+| `make sequencer` | the sequencer's Icarus bench and reset test, with their figures |
+| `make sequencer-flow` | the stock OpenROAD flow of the sequencer, run folders in build/flow, prints violations and slacks (about 2 CPU-minutes) |
 | `make sim MODE=fast CORNER=typ INPUT=sine` | whole modulator with a -3 dBFS sine at 87.5 kHz, 1024 outputs, prints the SNDR in 400 kHz (about 125 CPU-minutes, outside CI) |
 | `make layout` | draws bootswitch, int1_network, ota and their integrator1 assembly with klayout.db into build/gds and writes their pictures in doc |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, logs in build/crossings (outside CI) |
