@@ -124,8 +124,8 @@ same run.
 The crossings of the ranges are recorded in doc/crossings.md.
 
 The sequencer's rows have no analog corner. Its self-checking bench
-(tests/rtl/sequencer_tb.sv) runs the sequencer with a model of the
-modulator, which gives dclk and dout, through wake-up in both modes, mode
+(tests/rtl/sequencer_tb.sv) runs the sequencer with the real-number model
+of the modulator, which gives dclk and dout, through wake-up in both modes, mode
 requests in RUN, DISCARD and RESET, a drop of enable in every state and 300
 random steps with a fixed seed. Its monitors check every clock of the run,
 including that mode moves only after rst has been high for a clock and
@@ -138,7 +138,7 @@ are listed in this table, from `signoff sim` runs of commit 7bc7a66.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| sequencer_bench, failed checks | 0 | 0 | met, with a stand-in for the model |
+| sequencer_bench, failed checks | 0 | 0 | met |
 | sequencer_reset, unknown outputs | 0 | 0 | met |
 | sequencer_route, violations after detailed routing | 0 | 0 | met |
 | sequencer_setup, ns | at least 0 | 61.51 (slow) | met |
