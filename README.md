@@ -125,16 +125,16 @@ The crossings of the ranges are recorded in doc/crossings.md.
 
 The sequencer's rows have no analog corner. Its self-checking bench
 (tests/rtl/sequencer_tb.sv) runs the sequencer with the real-number model
-of the modulator, which gives dclk and dout, through wake-up in both modes, mode
-requests in RUN, DISCARD and RESET, a drop of enable in every state and 300
-random steps with a fixed seed. Its monitors check every clock of the run,
-including that mode moves only after rst has been high for a clock and
-holds until rst falls. The reset test (tests/rtl/sequencer_reset_tb.sv)
+of the modulator, which gives dclk and dout, through wake-up in both modes,
+mode requests in RUN, DISCARD and RESET, a drop of enable in every state
+and 300 random steps with a fixed seed. Its monitors check every clock of
+the run, including that mode moves only after rst has been high for a clock
+and holds until rst falls. The reset test (tests/rtl/sequencer_reset_tb.sv)
 holds rst_n low with every input unknown, with the clock stopped and
 running, and in RUN. The stock OpenROAD flow (`make sequencer-flow`) times
 the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty of the standard
-cells in one run, with a 5% derate and the 78.125 ns clock. The figures
-are listed in this table, from `signoff sim` runs of commit 7bc7a66.
+cells in one run, with a 5% derate and the 78.125 ns clock. The figures are
+listed in this table, from `signoff sim` runs of commit 7bc7a66.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
