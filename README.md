@@ -134,7 +134,7 @@ holds rst_n low with every input unknown, with the clock stopped and
 running, and in RUN. The stock OpenROAD flow (`make sequencer-flow`) times
 the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty of the standard
 cells in one run, with a 5% derate and the 78.125 ns clock. The figures are
-listed in this table, from `signoff sim` runs of commit 7bc7a66.
+listed in this table, from `signoff sim` runs of commit 56151b1.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
