@@ -23,6 +23,9 @@ fi
 
 # Figures
 logs=$work/logs/$platform/$design/base
+for report in "$logs/5_2_route.json" "$logs/6_report.json"; do
+    [ -s "$report" ] || { echo "sequencer flow: no report $report" >&2; exit 1; }
+done
 python3 - "$logs/5_2_route.json" "$logs/6_report.json" <<'PYTHON'
 import json, sys
 
