@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_VVP := build/rtl/isoclocksigma_seq.vvp
 
-.PHONY: all rtl sequencer sequencer-flow sim tracknhold-fine signoff test check layout crossings sndr datasheet clean
+.PHONY: all rtl mode-change sequencer sequencer-flow sim tracknhold-fine signoff test check layout crossings sndr datasheet clean
 
 all: rtl
 
@@ -43,6 +43,10 @@ sim: rtl
 	@case "$(CORNER)" in typ|slow|fast) ;; *) echo "CORNER must be typ, slow or fast"; exit 2;; esac
 	@case "$(MODE)-$(INPUT)" in *-dc|fast-sine) ;; *) echo "INPUT must be dc, or sine in fast mode"; exit 2;; esac
 	signoff sim signoff/isoclocksigma.toml modulator_$(INPUT)_$(MODE) --corner $(CORNER) --samples 0
+
+# a mode request in RUN through the sequencer, transistors at typical
+mode-change: rtl layout
+	signoff sim signoff/isoclocksigma.toml mode_change --corner typ -j 1 --samples 0
 
 # tolerance rerun of the track-and-hold, too long for CI
 tracknhold-fine:

@@ -158,7 +158,7 @@ record of this length.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its
 d_cosim code model and Icarus Verilog's `ivlng.so`, Icarus Verilog, Python 3
-with NumPy and pytest, OpenROAD-flow-scripts with OpenROAD and Yosys (its
+with NumPy and pytest (and Matplotlib for `make sndr` and `make datasheet`), OpenROAD-flow-scripts with OpenROAD and Yosys (its
 flow folder in `$FLOW_HOME`), and `signoff`, the installed sign-off command that
 judges every figure against the specification. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -188,4 +188,6 @@ The make targets are listed in this table.
 | `make sim MODE=fast CORNER=typ INPUT=sine` | whole modulator with a -3 dBFS sine at 87.5 kHz, 1024 outputs, prints the SNDR in 400 kHz (about 125 CPU-minutes, outside CI) |
 | `make layout` | draws bootswitch, int1_network, ota and their integrator1 assembly with klayout.db into build/gds and writes their pictures in doc |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, logs in build/crossings (outside CI) |
-| `make sndr`, `make datasheet` | not built yet, exit with an error |
+| `make sndr MODE=precise CORNER=typ` | the model bench at one corner, then long model records with its block parameters (2^16 outputs in precise mode, 2^13 in fast mode, and an amplitude sweep): the spectrum and SNDR-against-amplitude PNGs and doc/sndr_MODE.md, outside CI |
+| `make datasheet` | fills doc/datasheet.md from doc/datasheet.src.md and the run folders of the last `make signoff` in this tree, and draws its curves; fails if a source run is missing |
+| `make mode-change` | a mode request in RUN through the sequencer, transistors at typical, prints the narrowest switch phase (outside CI) |
