@@ -705,3 +705,24 @@ flow/, run with `signoff sim` at typ.
    `$isunknown({pd, rst, mode, ready})` returned 1 with every bit 0 or 1,
    so the bench failed every clock. The bench tests `^{...} === 1'bx`
    instead, and the reset test checks each output on its own.
+
+## 8 Model
+
+1. **The first slew figure was the input edge.** The slew deck drives a
+   differential step onto the input capacitors with a 100 ps edge, and
+   the largest slope of the output over the whole window read 5651 V/µs
+   for OTA1 at typ (`signoff sim` of the model bench), the step's own
+   feedthrough through Cs1 and Ci1 before the OTA acts. The slope is now
+   read from 1 ns after the edge, 231 V/µs at typ and 212 V/µs at slow.
+2. **OTA2's slew rate was taken with OTA1's bias.** Both OTAs ran in one
+   deck copy on ibias1, so the planted quarter-current fault of ibias1 moved
+   OTA2's figure too (171 to 78 V/µs at slow). Each OTA now sits in its
+   own integrator on its own bias output, both in one transient.
+3. **Linear settling does not cost SNDR.** A model run with the loop
+   crossover at 5 MHz (3.4% error at the end of the phase) read the same
+   SNDR as the ideal loop, because a single-pole error scales every step
+   alike and only moves the loop coefficients. Unfinished slewing bends
+   the step: 6 V/µs gave 86 dB, 5 V/µs 65 dB and 4 V/µs 34 dB in precise
+   mode. The quarter-current fault therefore moves model.sndr_precise_db
+   by only 1.0 dB at slow (85.13 to 84.14 dB) and is caught by
+   model_settle1 (0.015% to 3.36%).
