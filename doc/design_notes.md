@@ -705,6 +705,14 @@ flow/, run with `signoff sim` at typ.
    `$isunknown({pd, rst, mode, ready})` returned 1 with every bit 0 or 1,
    so the bench failed every clock. The bench tests `^{...} === 1'bx`
    instead, and the reset test checks each output on its own.
+3. **A mode change reaches the switches without a runt.** `make
+   mode-change` (transistors at typical, extracted integrator 1 leaves,
+   sequencer in d_cosim, on the commit that added it) asks for precise
+   mode 40 clocks after enable, in RUN. rst rose 78.1 ns, one clock,
+   before mode fell, and from the request to 48 clocks later the
+   narrowest high time of phi1, phi2, phi1e, phi2e, selp and seln was
+   36.5 ns (phi2e in fast mode before the change), so no phase narrower
+   than a fast-mode phase reached the switches.
 
 ## 8 Model
 
