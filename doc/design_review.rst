@@ -135,18 +135,22 @@ Two further cases were found by reading the plan. Both hold for the plan.
      - The pin table limits the reference source resistance to 20 Ω with at
        least 10 nF of decoupling, which puts the harmonic near −96 dBc. Every
        whole-modulator bench drives the references that way and prints the
-       mean droop. The model's reference term is not built yet.
+       mean droop. The model draws each DAC capacitor's charge from the pin
+       that it is switched to, and lets the pin recover through 20 Ω, so its
+       droop carries the u² term.
      - Row ``vref_droop`` on ``modulator_dc_precise``: 122 µV at typical
-       against 200 µV. Model term listed as pending.
+       against 200 µV. Model term in model/isoclocksigma_model.sv, judged
+       through ``model_sndr_precise``.
    * - 2
      - OTA1 thermal and flicker noise is budgeted at −90 dBc but never enters
        the SNDR model, so a noisy OTA1 would pass the 80 dB row.
      - ``ota1_loop`` integrates the input-referred noise of OTA1 from 10 Hz
        to 20 kHz out of ``.noise`` (an estimate, because the circuit is
-       clocked). The model must add it to its noise. The model is not built
-       yet.
+       clocked). The model bench runs the same deck at each corner and adds
+       the figure to the model as white noise of the same in-band power.
      - Row ``ota1_noise`` (at most 12.6 µV rms, −90 dBc against 0.16 V²):
-       9.66 µV rms at the fast corner. Model term listed as pending.
+       9.66 µV rms at the fast corner. Model term judged through
+       ``model_sndr_precise``.
 
 3 CPU time
 ==========
