@@ -42,7 +42,7 @@ module isoclocksigma_model (
     // Block parameters, one plusarg each (defaults are plan targets)
     // ========================================================================
 
-    real a1_db, gbw1_hz, loop1_hz, slew1, a2_db, loop2_hz, slew2;
+    real a1_db, loop1_hz, slew1, a2_db, loop2_hz, slew2;
     real comparator_offset, hd3_dbc, hd3_amplitude, ota1_noise_rms, band_hz;
     real temperature_c, phase_fraction;
 
@@ -51,7 +51,7 @@ module isoclocksigma_model (
     integer sine_bin, record_length, seed;
 
     // derived
-    real a1, a2, tau1, tau2, k3, sigma_ktc, sigma_ota;
+    real a1, a2, tau1, tau2, k3, sigma_ktc, sigma_ktc2, sigma_ota;
     real pole1, gain1, pole2, gain2;
     real t_clock, t_phase, pin_recovery;
 
@@ -91,7 +91,9 @@ module isoclocksigma_model (
         pole2 = (1.0 + 1.0 / a2) / (1.0 + (1.0 + (CS2 + CD2) / CI2) / a2);
         gain2 = 1.0 / (1.0 + (1.0 + (CS2 + CD2) / CI2) / a2);
 
-        // Closed-loop settling: single pole at the measured loop crossover
+        // Closed-loop settling: single pole at the loop crossover of the
+        // integration phase, the OTA's gain-bandwidth times its feedback
+        // factor, as the loop bench measures it with the real loads
         tau1 = 1.0 / (2.0 * 3.141592653589793 * loop1_hz);
         tau2 = 1.0 / (2.0 * 3.141592653589793 * loop2_hz);
 
@@ -100,6 +102,9 @@ module isoclocksigma_model (
 
         // kT/C of the input network, differential, both phases (estimate)
         sigma_ktc = $sqrt(4.0 * BOLTZMANN * (temperature_c + 273.15) / CS1);
+
+        // kT/C of integrator 2's sampling network, at its output (estimate)
+        sigma_ktc2 = $sqrt(4.0 * BOLTZMANN * (temperature_c + 273.15) * (CS2 + CD2)) / CI2;
 
         // OTA1's error at the end of a fast-mode phase for its largest step
         $display("settle1_error_pct = %g",
@@ -214,7 +219,7 @@ module isoclocksigma_model (
                 sampled = sampled + gaussian(sigma_ktc) + gaussian(sigma_ota);
 
                 // Integrator 2 first, from x1 held in phase 1
-                step = gain2 * ((CS2 / CI2) * x1 - (CD2 / CI2) * v * (vrefp - vrefn));
+                step = gain2 * ((CS2 / CI2) * x1 - (CD2 / CI2) * v * (vrefp - vrefn)) + gaussian(sigma_ktc2);
                 x2 = pole2 * x2 + step - settle_error(step, tau2, slew2, t_phase);
 
                 // Integrator 1: Cs1 is both the sampling and the DAC capacitor
