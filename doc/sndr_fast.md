@@ -2,9 +2,9 @@
 
 # Model SNDR, fast mode
 
-Run of commit c9c1052 on 2026-12-24, corner typ, block parameters from build/sndr/typ/spec/model/typ/parameters.txt. The model is the real-number model, its parameters come from block simulations of the same corner.
+Run of commit b851fcd on 2026-12-24, corner typ, block parameters from build/sndr/typ/spec/model/typ/parameters.txt. The model is the real-number model, its parameters come from block simulations of the same corner.
 
-The record holds 8192 outputs at 12.8 MHz, the input is in bin 57 and the band is 400 kHz. At -3 dBFS the SNDR is 41.04 dB. The sweep gives these figures.
+The record holds 8192 outputs at 12.8 MHz, the input is in bin 57 and the band is 400 kHz. At -3 dBFS the SNDR is 41.29 dB. The sweep gives these figures.
 
 | Input (dBFS) | SNDR (dB) |
 |---|---|
@@ -13,23 +13,23 @@ The record holds 8192 outputs at 12.8 MHz, the input is in bin 57 and the band i
 | -78 | failed |
 | -72 | failed |
 | -66 | failed |
-| -60 | failed |
-| -54 | -4.79 |
-| -48 | 0.61 |
-| -42 | 7.61 |
-| -36 | 12.28 |
-| -30 | 17.09 |
-| -24 | 23.87 |
-| -18 | 29.87 |
-| -12 | 34.86 |
-| -9 | 37.93 |
-| -6 | 39.83 |
-| -4 | 41.48 |
-| -3 | 41.04 |
-| -2 | 39.46 |
-| -1.5 | 36.50 |
-| -1 | 31.36 |
-| -0.5 | 24.96 |
+| -60 | -12.69 |
+| -54 | -5.62 |
+| -48 | 0.08 |
+| -42 | 8.47 |
+| -36 | 11.59 |
+| -30 | 17.38 |
+| -24 | 24.18 |
+| -18 | 30.21 |
+| -12 | 35.66 |
+| -9 | 38.04 |
+| -6 | 40.64 |
+| -4 | 41.00 |
+| -3 | 41.29 |
+| -2 | 39.48 |
+| -1.5 | 36.35 |
+| -1 | 31.64 |
+| -0.5 | 25.21 |
 
 The block parameters were:
 

@@ -2,34 +2,34 @@
 
 # Model SNDR, precise mode
 
-Run of commit 44b337b on 2026-12-24, corner typ, block parameters from build/sndr/typ/spec/model/typ/parameters.txt. The model is the real-number model, its parameters come from block simulations of the same corner.
+Run of commit b851fcd on 2026-12-24, corner typ, block parameters from build/sndr/typ/spec/model/typ/parameters.txt. The model is the real-number model, its parameters come from block simulations of the same corner.
 
-The record holds 65536 outputs at 6.4 MHz, the input is in bin 51 and the band is 20 kHz. At -3 dBFS the SNDR is 85.73 dB. The sweep gives these figures.
+The record holds 65536 outputs at 6.4 MHz, the input is in bin 51 and the band is 20 kHz. At -3 dBFS the SNDR is 85.03 dB. The sweep gives these figures.
 
 | Input (dBFS) | SNDR (dB) |
 |---|---|
-| -90 | -0.39 |
-| -84 | 5.67 |
-| -78 | 12.17 |
-| -72 | 18.62 |
-| -66 | 25.24 |
-| -60 | 30.50 |
-| -54 | 37.07 |
-| -48 | 41.01 |
-| -42 | 48.28 |
-| -36 | 55.39 |
-| -30 | 61.62 |
-| -24 | 67.40 |
-| -18 | 73.56 |
-| -12 | 79.34 |
-| -9 | 82.21 |
-| -6 | 84.70 |
-| -4 | 86.39 |
-| -3 | 85.73 |
-| -2 | 84.21 |
-| -1.5 | 81.03 |
+| -90 | 0.38 |
+| -84 | 6.72 |
+| -78 | 13.06 |
+| -72 | 19.30 |
+| -66 | 25.28 |
+| -60 | 30.31 |
+| -54 | 36.30 |
+| -48 | 40.41 |
+| -42 | 48.17 |
+| -36 | 54.72 |
+| -30 | 61.16 |
+| -24 | 66.79 |
+| -18 | 72.49 |
+| -12 | 78.49 |
+| -9 | 81.85 |
+| -6 | 84.47 |
+| -4 | 85.94 |
+| -3 | 85.03 |
+| -2 | 83.63 |
+| -1.5 | 80.77 |
 | -1 | 76.87 |
-| -0.5 | 70.29 |
+| -0.5 | 70.27 |
 
 The block parameters were:
 
