@@ -154,7 +154,7 @@ a deck as signoff wrote it, with one option or part changed.
     3 degrees at fast under the added output load. No size meets the
     overshoot and decay rows at every corner with ota1_pm_cm kept, so the
     drawn sizes stay.
-    there.
+
 18. **The output common mode sat 24 to 37 mV below vocm at the end of
     reset at slow** (int1_reset, schematic OTA −24.3 mV, extracted
     −30.7 mV). In reset the outputs are shorted and the differential loop is
@@ -212,6 +212,105 @@ a deck as signoff wrote it, with one option or part changed.
     stays open at slow after three attempts (the reference moved by a fixed
     −28 mV in a scratch copy, the loadg replica, and this one). A replica
     whose level is filtered well below the clock rate is the next attempt.
+
+23. **Splitting the CMFB-driven sources halved the common-mode overshoot
+    but did not reach 10%.** The reading of entry 16 was checked first. In
+    an `.op` of ota1_loop at typ, Xsrc1 and Xsrc2 have 174 fF of gate
+    capacitance each, and the extracted cmfb node has about 45 fF more to
+    fixed nodes. The sampled peak falls at the end of the first phase 2,
+    where the refresh capacitors add to the sense capacitors. Within a
+    cycle cmfb then follows the output by α = (Csense + Crefresh) /
+    (Csense + Crefresh + Cg), and the output moves by (G0 + gm) / (G0 + α gm)
+    times its final value, with gm = 1.9 mS for one Xsrc and G0 of about
+    0.1 mS for the other output conductances. That gives 42% against the
+    38.6% read. A scratch copy with 350 fF added from cmfb to vdd read
+    69.7%, and the overshoot times the sense capacitance in the table of
+    entry 17 is nearly constant (154 and 163 fF at typ for 200 and 600 fF).
+    The reading holds, with the refresh capacitors counted beside the
+    sense capacitors.
+
+    Each Xsrc was then split into 6 fingers on cmfb and 7 fingers
+    (28/0.5 µm, Xfix1 and Xfix2) on ibias. At balance both carry the same
+    current, because the SC CMFB sets cmfb to ibias there. The relation
+    above predicts 21% at typ, and 21.8% was read. The gain of the CMFB
+    falls with Cg, so the final common-mode error of the step doubled
+    (1.24 against 0.61 mV at typ), the fast pair rose to 0.40 to 0.50 a
+    cycle, and a slow mode of 1 to 8% of the final value read 0.78 to 0.97
+    a cycle. reset_out1_cm doubled, because cmfb must move 13/6 times as
+    far to supply the extra driver current of entry 18, and reset_out2_cm
+    reached 21.8 mV at fast. With 3 of 13 fingers on cmfb the response
+    rang (0.50 at 90°) and read 19.2% and 43.8° at typ. The figures with
+    6 fingers on cmfb and with the drawn OTA are listed in this table. All
+    are scratch runs on copies of `signoff sim` run folders (`-j 1
+    --samples 0`) with the extracted OTA edited in cells.spice, and
+    ota_headroom reads the 6-finger part alone.
+
+    | Figure | typ drawn | typ split | slow drawn | slow split | fast drawn | fast split |
+    |---|---|---|---|---|---|---|
+    | ota1 pm_cm_deg | 57.2 | 48.5 | 55.1 | 47.8 | 49.8 | 50.2 |
+    | ota1 cm_decay_per_cycle | 0.723 | 0.971 | 0.773 | 0.497 | 0.727 | 0.886 |
+    | ota1 cm_overshoot_pct | 38.6 | 21.8 | 28.3 | 20.6 | 45.9 | 24.4 |
+    | ota1 pm_integration_deg | 71.3 | 71.3 | 74.1 | 74.1 | 66.5 | 66.5 |
+    | ota2 pm_cm_deg | 52.7 | 50.3 | 53.1 | 52.0 | 52.4 | 49.9 |
+    | ota2 cm_decay_per_cycle | 0.633 | 0.780 | 0.661 | 0.963 | 0.594 | 0.689 |
+    | ota2 cm_overshoot_pct | 30.5 | 17.0 | 23.9 | 14.7 | 38.0 | 20.0 |
+    | reset_out1_cm_error_mv | 12.3 | 29.1 | 30.7 | 62.1 | 4.8 | 16.3 |
+    | reset_out2_cm_error_mv | 7.7 | 18.7 | 7.7 | 16.8 | 8.3 | 21.8 |
+    | headroom_min_mv | 16.6 | 15.2 | 72.5 | 70.8 | −37.2 | −38.3 |
+    | int1 settle_ns | 22.0 | 22.3 | 32.2 | 32.9 | 16.0 | 16.1 |
+
+24. **Shorter CMFB-driven sources with larger sense, refresh and
+    first-stage capacitors met the overshoot, and the decay rows then read
+    slow modes outside the CMFB.** Scratch runs of attempt 2 showed two
+    more causes. The fast complex pair is the first-stage common-mode loop
+    (loadg through Rcm, about 73 ns with the load gates), not the SC CMFB.
+    With Xccm1 and Xccm2 at 370 fF (15.8 µm square) instead of 37 fF it
+    became two real poles (0.25 and 0.29 at typ), the overshoot fell to
+    27.1% and ota1 pm_integration_deg to 67.7 degrees. The slow mode follows
+    the summing-node common mode of integrator 1, which relaxes by about
+    Ci1 / (Ci1 + Cs1) a cycle. With the bench summing-node paths at 2 kΩ
+    instead of 1 MΩ it fell from 0.72 to 0.56 at typ, while an ideal tail
+    current left it at 0.723. The sense capacitors also settle 0.12 mV from
+    the reference relation for 0.49 mV at cmfb, because about 45 fF on
+    refbp and refbn (24 fF of it to the four clock lines) is charged to
+    ibias in every phase 1 and pulls cmfb towards it.
+
+    Attempt 3 keeps all 13 fingers on cmfb and lowers Cg at the same
+    current. Xsrc1 and Xsrc2 are 39/0.35 µm, which carries 98, 95 and 101%
+    of the current of the 0.5 µm unit at typ, slow and fast with about half
+    its gate capacitance. The sense and refresh capacitors are 400 fF and
+    Xccm1 and Xccm2 are 370 fF. Both overshoot rows are met at every
+    corner, and the responses settle within 2% after the first cycle. The
+    decay rows then read modes of 1 to 7% of the final value, and
+    ota2_pm_cm reads 44.1 degrees at slow from two modes of 1.3 and 1.4%.
+    Pinning vocm through 10 Ω moved the OTA1 decay at typ from 0.861 to
+    0.575, and the summing-node paths at 2 kΩ moved it to 0.659, so these
+    modes come from the bias output and the integrator network. The added
+    load also slowed int1_settling to 37.8 ns at slow with 0.155% left.
+    Without the larger Xccm the same sizes read 9.2 to 17.1% and 44.9
+    degrees at typ, and refresh capacitors of 600 fF read 0 degrees at
+    slow from an alternating mode of 1.4%. The figures are listed in this
+    table, from scratch runs made as in entry 23. The drawn figures are
+    those of entry 23. The locked ota2_pm_cm misses at slow and
+    int1_settling misses further, so circuit/ and layout/ keep the drawn
+    OTA.
+
+    | Figure | typ | slow | fast |
+    |---|---|---|---|
+    | ota1 pm_cm_deg | 70.7 | 56.9 | 62.5 |
+    | ota1 cm_decay_per_cycle | 0.861 | 0.528 | 0.975 |
+    | ota1 cm_overshoot_pct | 6.2 | 1.7 | 8.2 |
+    | ota1 pm_integration_deg | 67.1 | 69.4 | 62.8 |
+    | ota1 pm_hold_deg | 58.8 | 61.4 | 54.4 |
+    | ota2 pm_cm_deg | 55.6 | 44.1 | 64.6 |
+    | ota2 cm_decay_per_cycle | 0.775 | 0.698 | 0.724 |
+    | ota2 cm_overshoot_pct | 3.7 | 0.9 | 6.0 |
+    | ota2 pm_deg | 75.7 | 75.6 | 74.6 |
+    | reset_out1_cm_error_mv | 14.7 | 36.4 | 2.2 |
+    | reset_out2_cm_error_mv | 12.2 | 19.1 | 8.3 |
+    | headroom_min_mv | 21.1 | 79.2 | −35.3 |
+    | int1 settle_ns | 26.9 | 37.8 | 17.7 |
+    | int1 end_error_pct | 0.024 | 0.155 | 0.050 |
 
 ## 2 Switches and track-and-hold
 
