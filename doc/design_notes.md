@@ -234,7 +234,7 @@ a deck as signoff wrote it, with one option or part changed.
     current, because the SC CMFB sets cmfb to ibias there. The relation
     above predicts 21% at typ, and 21.8% was read. The gain of the CMFB
     falls with Cg, so the final common-mode error of the step doubled
-    (1.24 against 0.61 mV at typ), the fast pair rose to 0.40 to 0.50 a
+    (1.24 against 0.61 mV at typ), the fast pair moved to 0.26 to 0.50 a
     cycle, and a slow mode of 1 to 8% of the final value read 0.78 to 0.97
     a cycle. reset_out1_cm doubled, because cmfb must move 13/6 times as
     far to supply the extra driver current of entry 18, and reset_out2_cm
@@ -287,7 +287,7 @@ a deck as signoff wrote it, with one option or part changed.
     0.575, and the summing-node paths at 2 kΩ moved it to 0.659, so these
     modes come from the bias output and the integrator network. The added
     load also slowed int1_settling to 37.8 ns at slow with 0.155% left.
-    Without the larger Xccm the same sizes read 9.2 to 17.1% and 44.9
+    Without the larger Xccm the same sizes read 8.5 to 17.1% and 44.9
     degrees at typ, and refresh capacitors of 600 fF read 0 degrees at
     slow from an alternating mode of 1.4%. The figures are listed in this
     table, from scratch runs made as in entry 23. The drawn figures are
