@@ -677,7 +677,8 @@ by about 10% from one load to another.
 6. **A boosted-plate path was suspected for the slow common-mode mode.**
    The 0.72 mode of OTA1 at typical stayed within 0.001 with the four
    bench-only boosted-plate paths at 1 TΩ in the transient, so the mode
-   is the circuit's own.
+   is the circuit's own. Section 1, entry 24, traces it to integrator 1's
+   summing-node common mode and vocm rather than the CMFB.
 7. **Reltol 4e-4 stopped int1_reset at 842 ns** on a step too small at
    node vdd (trapezoidal steps, typical). In int1_settling it ran, but
    moved end_error_pct from 0.0379% to 0.0345% for 15% less time. Both
