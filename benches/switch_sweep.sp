@@ -128,7 +128,7 @@ Xcharge head2    off b_charge b_charge sg13_lv_pmos w=2u l=0.13u
 Icharge b_charge 0 {0.25p * slope}
 
 Rbotoff ramp_refn a_botoff 10
-Xbotoff b_botoff on a_botoff 0 sg13_lv_nmos w=2u l=0.13u
+Xbotoff b_botoff on a_botoff 0 sg13_lv_nmos w=4u l=0.13u ng=2
 Ibotoff b_botoff 0 {0.25p * slope}
 
 * int1_network, top-plate switches of both phases share one size
