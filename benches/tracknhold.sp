@@ -104,6 +104,18 @@ Cload_phi2e phi2e 0 30f
 Cload_selp  selp  0 20f
 Cload_selpb selpb 0 20f
 
+* The same driver on the same 60 fF, from a source of its own and with no
+* switch on its line, sets the level that no device of the bootswitches may
+* exceed: vdd plus the clock line's own overshoot at this corner.
+Vref1_src  ref1_src  0 pulse(0 {vdd} 0 {tedge} {tedge} {twidth - tedge} {tsample})
+Vref1b_src ref1b_src 0 pulse({vdd} 0 0 {tedge} {tedge} {twidth - tedge} {tsample})
+Rref1      ref1_src  ref1_in  50
+Rref1b     ref1b_src ref1b_in 50
+Xref_phi1  vdd 0 ref1_in  ref_phi1  phase_driver
+Xref_phi1b vdd 0 ref1b_in ref_phi1b phase_driver
+Cref_phi1  ref_phi1  0 60f
+Cref_phi1b ref_phi1b 0 60f
+
 * Static controls: v = 1, and reset held. The reset switches then hold the
 * summing nodes at vcmi in phase 2 in place of the OTA virtual ground.
 Vseln  seln_src  0 0
@@ -154,6 +166,11 @@ Xnet   vdd 0 botp botn sump sumn outp outn vrefp vrefn vcmi phi1e phi2e
 
 .control
 save v(botp) v(botn) v(xnet.topp) v(xnet.topn)
+save v(vdd) v(pd) v(vinp) v(vinn) v(phi1) v(phi1b) v(ref_phi1) v(ref_phi1b)
+save v(xbootp.gate) v(xbootp.gatelow) v(xbootp.pgate) v(xbootp.boosttop)
++    v(xbootp.boostbot) v(xbootp.hold) v(xbootp.supply) v(xbootp.head)
+save v(xbootn.gate) v(xbootn.gatelow) v(xbootn.pgate) v(xbootn.boosttop)
++    v(xbootn.boostbot) v(xbootn.hold) v(xbootn.supply) v(xbootn.head)
 run
 
 * no record is written from a run that stopped early
@@ -161,6 +178,53 @@ let finished = time[length(time) - 1]
 if finished lt $&tlast_s
   echo "transient stopped at $&finished s, no samples written"
 else
+  * Largest voltage between drain, gate and source of any device of both
+  * switches, from the end of the lead. Each word is one terminal pair of a
+  * bootswitch device, so the list follows circuit/bootswitch.spice.
+  let stress_peak = 0
+  foreach side p n
+    let n_in       = v(vin{$side})
+    let n_out      = v(bot{$side})
+    let n_gate     = v(xboot{$side}.gate)
+    let n_gatelow  = v(xboot{$side}.gatelow)
+    let n_pgate    = v(xboot{$side}.pgate)
+    let n_boosttop = v(xboot{$side}.boosttop)
+    let n_boostbot = v(xboot{$side}.boostbot)
+    let n_hold     = v(xboot{$side}.hold)
+    let n_supply   = v(xboot{$side}.supply)
+    let n_head     = v(xboot{$side}.head)
+    let n_phi      = v(phi1)
+    let n_phib     = v(phi1b)
+    let n_vdd      = v(vdd)
+    let n_pd       = v(pd)
+    foreach pair n_gate-n_in n_gate-n_out n_in-n_out n_pd-n_vdd n_head-n_pd
++                n_head-n_vdd n_pd-n_supply n_head-n_supply n_supply
++                n_gate-n_supply n_boosttop-n_gate n_boosttop-n_supply
++                n_boostbot-n_phib n_phib n_boostbot n_boostbot-n_hold n_hold
++                n_boosttop-n_pgate n_gate-n_pgate n_boostbot-n_gate
++                n_boostbot-n_in n_pgate-n_phi n_phi-n_supply n_pgate-n_supply
++                n_boostbot-n_phi n_boostbot-n_pgate n_gate-n_vdd
++                n_gatelow-n_vdd n_gate-n_gatelow n_gatelow-n_phib
++                n_boostbot-n_gatelow n_gatelow-n_pgate n_gatelow-n_pd n_pd
++                n_gatelow n_boosttop-n_vdd n_supply-n_vdd n_boostbot-n_pd
+      let pair_peak = vecmax(abs($pair))
+      if pair_peak gt stress_peak
+        let stress_peak = pair_peak
+      end
+    end
+  end
+  let supply_peak = vecmax(v(vdd))
+  let clock_peak = vecmax(v(ref_phi1))
+  if vecmax(v(ref_phi1b)) gt clock_peak
+    let clock_peak = vecmax(v(ref_phi1b))
+  end
+  let stress_mv = 1e3 * (stress_peak - supply_peak)
+  let overshoot_mv = 1e3 * (clock_peak - supply_peak)
+  let margin_mv = 1e3 * (clock_peak - stress_peak)
+  echo "stress_mv = $&stress_mv"
+  echo "clock_overshoot_mv = $&overshoot_mv"
+  echo "stress_margin_mv = $&margin_mv"
+
   linearize v(botp) v(botn) v(xnet.topp) v(xnet.topn)
   let held = v(botp) - v(xnet.topp) - v(botn) + v(xnet.topn)
   wrdata held.txt held
