@@ -294,6 +294,88 @@ a deck as signoff wrote it, with one option or part changed.
    entry 21), so the switch is listed in signoff/pending until it is
    mended.
 
+8. **The bootstrapped switch now stays within the clock line's own level.**
+   The bound is the high level that the benches' phase driver (1/2 µm into
+   4/8 µm) reaches alone on its 60 fF, vdd plus its own overshoot of 34, 44
+   and 16 mV at typ, slow and fast. The clock lines of the benches carry
+   that overshoot onto every gate they drive, so no device can be held
+   below it. Scratch copies of tracknhold with full-scale inputs (0.4 ±
+   0.4 V, 24 samples after a lead of 4, extracted cells, all nodes written)
+   were measured after each change. Six faults were found and mended, in
+   this order.
+
+   - The bottom plate floated at turn-on, as entry 7 describes. Xbothold
+     (24/0.13 µm) now holds it at vss through a 14 kΩ rhigh from phib, and
+     lets go 0.3 to 0.8 ns after phib falls. A long-channel pass gate in
+     place of the resistor kicked its own output to 1.43 V through its
+     channel charge, and a phi-gated inverter kicked it above vdd too.
+   - At turn-off Xgoff pulled gatelow to vss before the gate had come down,
+     so Xcasc saw up to 1.40 V from drain to source at ss. Xgoff now
+     discharges into the bottom plate, so gatelow cannot fall faster than
+     the gate, and Xbotoff is twice as wide so that the plate leads.
+   - The phib edge pulled the gate 0.05 to 0.10 V below vss at turn-on, as
+     Xgoff let go before pgate had fallen. Xghold, gated by pgate, holds
+     gatelow until Xtogate turns on. Xghold alone in place of Xgoff left
+     the switch on through the off phase at low inputs, because Xpgon2
+     then holds pgate at the plate and nothing discharges the gate.
+   - topdrain, between Xtopcasc and Xtoppd, floated up to 1.38 V at fast
+     by leakage from the boosted plate, and L = 0.5 µm for Xtopcasc made it
+     1.44 V. Xtopcasc and Xtoppd now meet at supply.
+   - Magic's netlist coupled phi to pgate by 2.7 fF and phib to gatelow by
+     4.1 fF, because each device's drain drop ran beside its own gate drop.
+     Xpgon1, Xgoff and Xghold are now drawn with the quiet terminal next to
+     the gate, which left 0.16 and 1.1 fF. supply then took 3.3 fF from
+     phi, so its track moved down beside pgate and it carries 0.2 pF of
+     NMOS capacitance (Xsupplycap).
+   - Xtogate went from 4 µm to 2 µm, which halves its overlap kick onto the
+     gate. With the other changes the boosted overdrive of switch_sweep
+     rose by 20 mV at ss (317.8 mV against 297.4 mV at −40 C).
+
+   The largest voltage between two terminals of any device is listed in
+   this table, against the reference line of the same run.
+
+   | Run | typ | slow | fast |
+   |---|---|---|---|
+   | reference line, V | 1.2332 | 1.1233 | 1.3356 |
+   | before, V | 1.3563 | 1.2419 | 1.4669 |
+   | after, V | 1.2257 | 1.1119 | 1.3352 |
+
+   The schematic cell, without wiring capacitance, reads 17 to 36 mV above
+   the reference, mostly pgate's kick from phi. tracknhold now prints
+   stress_margin_mv, the reference less the largest device voltage of both
+   switches, judged by the row bootswitch_stress (at least 0). Its figures
+   from `signoff sim` are listed in this table, before on a copy of commit
+   1c88428 with the same deck, whose pair list follows that cell.
+
+   | Figure | typ before | typ after | slow before | slow after | fast before | fast after |
+   |---|---|---|---|---|---|---|
+   | stress_margin_mv | −123.36 | 9.39 | −112.89 | 15.31 | −129.07 | 1.42 |
+   | sfdr_db | 141.54 | 143.17 | 128.60 | 130.28 | 111.35 | 113.67 |
+
+   The gate now rises within 0.9 ns of phib and falls to the input plus
+   0.2 V within 0.6 ns of phi at ss, against 0.67 ns and 0.20 ns before,
+   well inside the 1.3 ns non-overlap gap at fast. The drawn cell grew from
+   59.0 × 15.0 µm to 79.1 × 17.2 µm and integrator1 from 90091 µm² to
+   91471 µm², and `signoff run signoff/integrator1.toml` passes. The margin at fast is
+   1.4 mV, the size of the difference between a loaded line and the
+   reference, so a later change to the switch or the clock driver will
+   show there first.
+
+9. **vocmswitch had the same stress and takes the same mend.** A scratch
+   bench of the schematic cell passing vdd/2 (2.5 kΩ and 10 pF) to two
+   0.5 pF plates, which ideal switches take to x1 (vdd/2 ± 0.31 V) in phase
+   1, read 1.492, 1.389 and 1.581 V at typ, slow and fast (Xpgon1, gate to
+   source), 245 to 266 mV above its reference line. With Xbothold
+   (6/0.13 µm) through 38 kΩ, Xgoff (0.3 µm) into the plate, Xghold, supply
+   at Xtopcasc and Xtoppd, and Xsupplycap, the largest figure was still 14
+   to 21 mV above the reference, from pgate's kick (45 mV above the
+   supply), because the schematic's pgate carries only a few femtofarads.
+   A 1/1 µm NMOS from pgate to the bottom plate (Xpgcap), shorted through
+   the on phase, brought it to 1.0, 1.5 and 2.0 mV below the reference.
+   The gate now rises within 0.7 ns of phib and falls within 0.42 ns of
+   phi at ss, against 0.46 and 0.10 ns before, and the boosted level is
+   within 10 mV of what it was.
+
 ## 3 Clock generator and quantizer
 
 1. **Quantizer hysteresis.** The NAND latch loaded the StrongARM outputs
