@@ -161,6 +161,17 @@ Ichk_ideal 0 chk_ideal dc 10n ac 0
 Rchk_ideal chk_ideal 0 100k
 
 * starting guesses for the phase-1 operating point, which fails without them
+* the bootstrapped switches' supply, delayed hold and gate-discharge nodes,
+* without which the integration-phase operating point at slow fell back to a
+* transient operating point that ran for tens of minutes
+.nodeset v(xref.xboot1p.supply)={vdd} v(xref.xboot1p.hold)={(1 - hold) * vdd} v(xref.xboot1p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xref.xboot1n.supply)={vdd} v(xref.xboot1n.hold)={(1 - hold) * vdd} v(xref.xboot1n.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xref.xboot2p.supply)={vdd} v(xref.xboot2p.hold)={(1 - hold) * vdd} v(xref.xboot2p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xref.xboot2n.supply)={vdd} v(xref.xboot2n.hold)={(1 - hold) * vdd} v(xref.xboot2n.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xstep.xboot1p.supply)={vdd} v(xstep.xboot1p.hold)={(1 - hold) * vdd} v(xstep.xboot1p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xstep.xboot1n.supply)={vdd} v(xstep.xboot1n.hold)={(1 - hold) * vdd} v(xstep.xboot1n.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xstep.xboot2p.supply)={vdd} v(xstep.xboot2p.hold)={(1 - hold) * vdd} v(xstep.xboot2p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xstep.xboot2n.supply)={vdd} v(xstep.xboot2n.hold)={(1 - hold) * vdd} v(xstep.xboot2n.gatelow)={hold * (vdd - 0.45)}
 .nodeset v(xref.xboot1p.boosttop)={hold * (vin_cm + kboost * vdd) + (1 - hold) * vdd}
 .nodeset v(xref.xboot1n.boosttop)={hold * (vin_cm + kboost * vdd) + (1 - hold) * vdd}
 .nodeset v(xref.xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}

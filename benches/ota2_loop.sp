@@ -121,6 +121,13 @@ Xref  vdd ota2_bench step=0
 Xstep vdd ota2_bench step=0.5u
 
 * starting guesses for the phase-1 operating point, which fails without them
+* the bootstrapped switches' supply, delayed hold and gate-discharge nodes,
+* without which the integration-phase operating point at slow fell back to a
+* transient operating point that ran for tens of minutes
+.nodeset v(xref.xboot2p.supply)={vdd} v(xref.xboot2p.hold)={(1 - hold) * vdd} v(xref.xboot2p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xref.xboot2n.supply)={vdd} v(xref.xboot2n.hold)={(1 - hold) * vdd} v(xref.xboot2n.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xstep.xboot2p.supply)={vdd} v(xstep.xboot2p.hold)={(1 - hold) * vdd} v(xstep.xboot2p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xstep.xboot2n.supply)={vdd} v(xstep.xboot2n.hold)={(1 - hold) * vdd} v(xstep.xboot2n.gatelow)={hold * (vdd - 0.45)}
 .nodeset v(xref.xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
 .nodeset v(xref.xboot2n.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
 .nodeset v(xref.xboot2p.gate)={hold * (vdd / 2 + kboost * vdd)}

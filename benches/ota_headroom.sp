@@ -90,6 +90,13 @@ Rdc_b2p b2p_target xboot2p.boosttop 1meg
 Rdc_b2n b2n_target xboot2n.boosttop 1meg
 
 * starting guesses for the phase-1 operating point, which fails without them
+* the bootstrapped switches' supply, delayed hold and gate-discharge nodes,
+* without which the integration-phase operating point at slow fell back to a
+* transient operating point that ran for tens of minutes
+.nodeset v(xboot1p.supply)={vdd} v(xboot1p.hold)={(1 - hold) * vdd} v(xboot1p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xboot1n.supply)={vdd} v(xboot1n.hold)={(1 - hold) * vdd} v(xboot1n.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xboot2p.supply)={vdd} v(xboot2p.hold)={(1 - hold) * vdd} v(xboot2p.gatelow)={hold * (vdd - 0.45)}
+.nodeset v(xboot2n.supply)={vdd} v(xboot2n.hold)={(1 - hold) * vdd} v(xboot2n.gatelow)={hold * (vdd - 0.45)}
 .nodeset v(xboot1p.boosttop)={hold * (vin_cm + kboost * vdd) + (1 - hold) * vdd}
 .nodeset v(xboot1n.boosttop)={hold * (vin_cm + kboost * vdd) + (1 - hold) * vdd}
 .nodeset v(xboot2p.boosttop)={hold * (vdd / 2 + kboost * vdd) + (1 - hold) * vdd}
