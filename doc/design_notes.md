@@ -475,6 +475,17 @@ a deck as signoff wrote it, with one option or part changed.
    phi at ss, against 0.46 and 0.10 ns before, and the boosted level is
    within 10 mV of what it was.
 
+10. **The loop benches lost their operating point with the new switch.**
+    With the turn-on hold, the integration-phase .op of ota1_loop at slow
+    failed gmin and source stepping and fell back to a transient operating
+    point that had not finished after 12 minutes (the transient before it
+    took about a minute). Starting guesses for each switch's supply, hold
+    and gatelow nodes in ota1_loop, ota2_loop and ota_headroom let it
+    converge at once. `signoff sim` then read ota1_pm_integration 74.04 and
+    66.50 degrees at slow and fast, ota2_pm_cm 53.04 and 52.38 degrees,
+    ota_headroom 72.5 mV at slow, and int1_reset and int1_settling at slow
+    as before (31.4 mV, 32.06 ns).
+
 ## 3 Clock generator and quantizer
 
 1. **Quantizer hysteresis.** The NAND latch loaded the StrongARM outputs
