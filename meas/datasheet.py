@@ -130,7 +130,15 @@ def rows_section(rows, values, run):
             else:
                 cells.append("")
         sources = sorted({netlist for _, _, netlist in found if netlist})
-        source = "model" if name.startswith("model_") else ", ".join(sources) or "not run"
+        if name.startswith("model_"):
+            source = "model"
+        elif name.startswith("sequencer_"):
+            source = "logic"
+        elif sources == ["schematic"]:
+            # signoff names the top's netlist; the drawn leaves enter extracted
+            source = "extracted integrator 1 leaves"
+        else:
+            source = ", ".join(sources) or "not run"
         if not found:
             cells = ["not run", "", ""]
         lines.append(f"| {row.get('about', name)} ({name}) | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
