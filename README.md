@@ -121,6 +121,28 @@ same run.
 | clock_gap12, clock_gap21, ns | at least 1 | 1.75, 1.72 | 2.65, 2.59 | 1.31, 1.28 | met, worse of both modes |
 | dout_setup, ns | at least 0 | 38.4 | 37.7 | 38.6 | met |
 
+The parts built after that run are judged in the `.ci/run` of commit
+8519f63 on a clean clone (3437 s, 325.0 CPU-minutes on 8 cores), which also
+carries the new bootstrapped switch. Their figures are listed in this table.
+doc/datasheet.md gives every row from that run.
+
+| Row | Limit | typ | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| model_sndr_precise, dB | at least 80 | 86.1 | 86.0 | 84.5 | model with each corner's block parameters | met, worst 84.5 dB at fast |
+| model_sndr_fast (stretch), dB | at least 45 | 42.3 | 40.1 | 41.0 | model | missed, as the ideal loop gives about 41 dB at OSR 16 |
+| model_settle1, % | at most 0.1 | 0.0012 | 0.015 | 0.00008 | model | met |
+| model_agreement, of 96 | at most 4 | 1 | | | transistors against the model at −0.5, 0 and +0.5 of full scale (24/23, 48/48, 72/72 ones) | met |
+| sequencer_bench, sequencer_reset, failures | 0 | 0, 0 | | | Icarus | met |
+| sequencer_route, sequencer_setup, sequencer_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 61.5 ns, 0.124 ns | | | stock OpenROAD flow, slow and fast corners with a 5% derate | met |
+| bootswitch_stress, mV of margin below the clock line | at least 0 | 9.4 | 15.3 | 1.4 | extracted | met |
+| th_sfdr, dB | at least 84 | 143.2 | 130.3 | 113.7 | extracted | met |
+| power_fast, mW | at most 3.4 | 1.369 | | | extracted | met |
+
+The planted model fault (OTA1 at a quarter of its bias current) moves
+model.settle1_error_pct to 0.33% at fast in that run, but the model bench
+stopped at slow under it, so the fault is listed in signoff/pending as not
+caught.
+
 The crossings of the ranges are recorded in doc/crossings.md.
 
 The sequencer's rows have no analog corner. Its self-checking bench
