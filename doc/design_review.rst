@@ -251,6 +251,12 @@ unless a scratch run is named.
        within 0.2 dB of −3 dBFS. ``ota2_loop`` is not changed yet.
      - ``tracknhold`` 131.4, 142.0 and 116.5 dB at typ, slow and fast;
        tests/test_sfdr.py.
+   * - 13
+     - vinp and vinn had no source limit. The track-and-hold's third
+       harmonic grows with source resistance, and kilohms per pin miss the
+       SFDR limit.
+     - The pin tables limit each input to 100 Ω.
+     - Every bench drives 100 Ω per pin.
 
 
 5 Repairs after the review, continued

@@ -46,13 +46,17 @@ The pins of the modulator are listed in this table.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V | analog and clock supply |
-| vinp, vinn | input | 0.4 V ± 0.4 V, common mode 0.35 V to 0.45 V | differential input |
+| vinp, vinn | input | 0.4 V ± 0.4 V, common mode 0.35 V to 0.45 V, source resistance at most 100 Ω per pin | differential input |
 | vrefp, vrefn | input | 0.8 V and 0 V, source resistance at most 20 Ω, at least 10 nF to vss | references |
 | clk | input | 12.8 MHz | bench clock, gated by pd at its first gate |
 | mode | input | 1 fast, 0 precise | from the sequencer, taken only while rst is high |
 | pd | input | 1 powers down | from the sequencer |
 | rst | input | 1 resets both integrators | from the sequencer |
 | dout, dclk | output | | bitstream, sampled at the rise of dclk |
+
+The inputs must be driven through at most 100 Ω per pin, as in every bench,
+because the third harmonic of the track-and-hold grows with the source
+resistance and a source of a few kilohms fails the SFDR limit.
 
 The reference source resistance is limited because Cs1 draws a charge of
 0.4 V × Cs1 × (1 ∓ u) from the reference each cycle. With 100 Ω the mean

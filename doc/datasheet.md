@@ -27,7 +27,7 @@ The pins are listed in this table.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V | analog and clock supply |
-| vinp, vinn | input | 0.4 V ± 0.4 V, common mode 0.35 V to 0.45 V | differential input |
+| vinp, vinn | input | 0.4 V ± 0.4 V, common mode 0.35 V to 0.45 V, source resistance at most 100 Ω per pin | differential input |
 | vrefp, vrefn | input | 0.8 V and 0 V | references, 20 Ω and 10 nF per pin on the board |
 | clk | input | 12.8 MHz | bench clock, gated by pd at its first gate |
 | mode | input | 1 fast, 0 precise | from the sequencer |
@@ -47,6 +47,7 @@ The converter is specified over the conditions in this table. The corners of the
 | Temperature | −40 C to 85 C |
 | Input common mode | 0.35 V to 0.45 V |
 | References | 0.8 V and 0 V, each through 20 Ω with 10 nF |
+| Input source resistance | at most 100 Ω per pin |
 | Clock | 12.8 MHz |
 
 ## 4 Characteristics
