@@ -253,10 +253,10 @@ unless a scratch run is named.
        tests/test_sfdr.py.
    * - 13
      - vinp and vinn had no source limit. The track-and-hold's third
-       harmonic grows with source resistance, and kilohms per pin miss the
-       SFDR limit.
+       harmonic grows with source resistance, and kilohms miss the SFDR
+       limit.
      - The pin tables limit each input to 100 Ω.
-     - Every bench drives 100 Ω per pin.
+     - Every input bench drives 100 Ω per pin.
 
 
 5 Repairs after the review, continued

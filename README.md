@@ -54,9 +54,10 @@ The pins of the modulator are listed in this table.
 | rst | input | 1 resets both integrators | from the sequencer |
 | dout, dclk | output | | bitstream, sampled at the rise of dclk |
 
-The inputs must be driven through at most 100 Ω per pin, as in every bench,
-because the third harmonic of the track-and-hold grows with the source
-resistance and a source of a few kilohms fails the SFDR limit.
+The inputs must be driven through at most 100 Ω per pin, as in every bench
+that drives them, because the third harmonic of the track-and-hold grows
+with the source resistance and a source of a few kilohms fails the SFDR
+limit.
 
 The reference source resistance is limited because Cs1 draws a charge of
 0.4 V × Cs1 × (1 ∓ u) from the reference each cycle. With 100 Ω the mean
